@@ -1,0 +1,40 @@
+sfdr: whole sample-and-hold, 0.9 Vpp at 4.84375 MHz, 128-sample coherent record and supply power
+.include $ROOT/benches/bench_models.sp
+.include $ROOT/design/core.sp
+.include $ROOT/design/sample_hold.sp
+
+* SUPPLY AND REFERENCE CURRENT
+vdd vdd 0 pwl(0 0 100n {vdd})
+xiref iref vdd iref_source
+
+* INPUT
+* 31 cycles in 128 samples at 20 MS/s; the record starts at 1070 ns, 900 ns after reset is released.
+vsig sig 0 sin(0 0.45 4.84375meg 0 0 17)
+xbuf sig vinp vinn sensor_buffer
+
+* CLOCK AND RESET
+xclk clk clock_source period=50n delay=119.9n
+xrst rst_n reset_source trelease=155n
+
+* DEVICE AND SUB-ADC LOADS
+xdut vdd 0 vinp vinn clk rst_n iref outap outan outbp outbn hold_a hold_b sample_hold
+xloada outap outan 0 adc_load
+xloadb outbp outbn 0 adc_load
+
+.control
+save v(sig) v(outap) v(outan) v(outbp) v(outbn) v(hold_a) v(hold_b) v(vdd) i(vdd)
+tran 0.1n 7580n 0 0.25n uic
+let supply = -i(vdd) * v(vdd)
+meas tran supply_power avg supply from=1070n to=7470n
+let power_mw = supply_power * 1000
+print power_mw
+set wr_singlescale
+set wr_vecnames
+let outa = v(outap) - v(outan)
+let outb = v(outbp) - v(outbn)
+let sig = v(sig)
+let hold_a = v(hold_a)
+let hold_b = v(hold_b)
+wrdata sfdr.txt sig outa outb hold_a hold_b
+.endc
+.end

@@ -1,0 +1,35 @@
+.subckt bootstrap_switch in out en enb vdd vss wsw=30u ngsw=6 wboost=26u whelp=4u
+
+* SWITCH
+xmain in gate out vss sg13_lv_nmos w={wsw} l=0.13u ng={ngsw}   ; Ron from the caller
+
+* BOOST CAPACITOR
+xboost top bottom cap_cmim w={wboost} l={wboost}   ; about 0.9 of vdd reaches the gate
+
+* RECHARGE IN OFF PHASE
+* Both PMOS on the boosted plate have their wells on it, since it is the highest node of the cell.
+xrecharge top gate vdd top sg13_lv_pmos w={whelp} l=0.13u ng=1   ; recharge well inside 48 ns
+xground bottom enb vss vss sg13_lv_nmos w={2*whelp} l=0.13u ng=1   ; outruns the gate discharge
+
+* BOOST PATH
+xfollow in gate bottom vss sg13_lv_nmos w={2*whelp} l=0.13u ng=1   ; bottom plate tracks input
+* The pass device is kept narrow so that the gate rises no faster than the bottom plate can follow.
+* A faster gate pulls the floating bottom plate below ground and overstresses the release device.
+xpass gate pass top top sg13_lv_pmos w={whelp} l=0.13u ng=1
+xassist in en bottom vss sg13_lv_nmos w={whelp/4} l=0.13u ng=1   ; limits the bottom-plate dip
+xrelease pass en bottom vss sg13_lv_nmos w=1u l=0.13u ng=1   ; pass gate to bottom plate
+xblock pass en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1   ; pass gate high when off
+
+* GATE DISCHARGE
+* The pull-down is a quarter of the cascode so that the cascode source stays up while the bottom
+* plate is still falling. A stronger one puts 1.5 V across the cascode at ff_cold.
+xcascode gate vdd middle vss sg13_lv_nmos w={whelp} l=0.13u ng=1
+xdischarge middle enb vss vss sg13_lv_nmos w={whelp/4} l=0.13u ng=1
+
+* WIRE ESTIMATES
+cwire_gate gate vss 3f
+cwire_top top vss 3f
+cwire_bottom bottom vss 3f
+cwire_pass pass vss 1f
+cwire_middle middle vss 1f
+.ends bootstrap_switch

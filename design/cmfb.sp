@@ -1,0 +1,48 @@
+.subckt cmfb outp outn vcmfb vocm vbn phi1 phi1b phi2 phi2b vdd vss
+
+* SENSING CAPACITORS
+xccp outp vcmfb cap_cmim w=11.5u l=11.5u ; 200 fF
+xccn outn vcmfb cap_cmim w=11.5u l=11.5u
+
+* BANK A
+* Charged on phi1 and placed across the sensing capacitors on phi2
+xcrap topap botap cap_cmim w=7.3u l=7.3u ; 80 fF, refresh ratio 0.29
+xcran topan botan cap_cmim w=7.3u l=7.3u
+xsap1 topap vocm phi1 phi1b vdd vss cmfb_gate
+xsan1 topan vocm phi1 phi1b vdd vss cmfb_gate
+xsap2 botap vbn phi1 phi1b vdd vss cmfb_gate
+xsan2 botan vbn phi1 phi1b vdd vss cmfb_gate
+xsap3 topap outp phi2 phi2b vdd vss cmfb_gate
+xsan3 topan outn phi2 phi2b vdd vss cmfb_gate
+xsap4 botap vcmfb phi2 phi2b vdd vss cmfb_gate
+xsan4 botan vcmfb phi2 phi2b vdd vss cmfb_gate
+
+* BANK B
+xcrbp topbp botbp cap_cmim w=7.3u l=7.3u
+xcrbn topbn botbn cap_cmim w=7.3u l=7.3u
+xsbp1 topbp vocm phi2 phi2b vdd vss cmfb_gate
+xsbn1 topbn vocm phi2 phi2b vdd vss cmfb_gate
+xsbp2 botbp vbn phi2 phi2b vdd vss cmfb_gate
+xsbn2 botbn vbn phi2 phi2b vdd vss cmfb_gate
+xsbp3 topbp outp phi1 phi1b vdd vss cmfb_gate
+xsbn3 topbn outn phi1 phi1b vdd vss cmfb_gate
+xsbp4 botbp vcmfb phi1 phi1b vdd vss cmfb_gate
+xsbn4 botbn vcmfb phi1 phi1b vdd vss cmfb_gate
+
+* WIRE ESTIMATES
+cwvcmfb vcmfb vss 20f
+cwtopap topap vss 3f
+cwtopan topan vss 3f
+cwbotap botap vss 3f
+cwbotan botan vss 3f
+cwtopbp topbp vss 3f
+cwtopbn topbn vss 3f
+cwbotbp botbp vss 3f
+cwbotbn botbn vss 3f
+.ends cmfb
+
+* TRANSMISSION GATE
+.subckt cmfb_gate a b en enb vdd vss
+xn a en b vss sg13_lv_nmos w=1u l=0.13u ng=1
+xp a enb b vdd sg13_lv_pmos w=2u l=0.13u ng=1
+.ends cmfb_gate

@@ -1,0 +1,26 @@
+.subckt core vinp vinn vcmi vocm vbn vbnc vbp vbpc phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb
++ outap outan outbp outbn vdd vss
+
+* SHARED AMPLIFIER
+* The top plate that samples vinp drives the inverting input, so the flipped plate lands on otap
+xota sumn sump otap otan vcmfb vbn vbnc vbp vbpc vdd vss ota
+xcmfb otap otan vcmfb vocm vbn phi1 phi1b phi2 phi2b vdd vss cmfb
+
+* CHANNEL A
+* Tracks on phi1, held on phi2
+xcha vinp vinn sump sumn otap otan outap outan vcmi phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb
++ vdd vss channel
+
+* CHANNEL B
+xchb vinp vinn sump sumn otap otan outbp outbn vcmi phi2 phi2b phi2e phi2eb phi1 phi1b phi1e phi1eb
++ vdd vss channel
+
+* WIRE ESTIMATES
+* Summing nodes and OTA outputs run between both channels
+cwsump sump vss 20f
+cwsumn sumn vss 20f
+cwotap otap vss 40f
+cwotan otan vss 40f
+cwvinp vinp vss 40f
+cwvinn vinn vss 40f
+.ends core

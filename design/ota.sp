@@ -1,0 +1,34 @@
+.subckt ota inp inn outp outn vcmfb vbn vbnc vbp vbpc vdd vss
+
+* INPUT PAIR
+* Two instances so that each half draws its own mismatch
+xinp foldn inp tail vss sg13_lv_nmos w=100u l=0.25u ng=10 ; gm/Id near 20, dominant noise
+xinn foldp inn tail vss sg13_lv_nmos w=100u l=0.25u ng=10
+xtail tail vbn vss vss sg13_lv_nmos w=588u l=1u ng=42 ; 42 bias units, 420 uA
+
+* PMOS SOURCES
+xsrcp foldp vbp vdd vdd sg13_lv_pmos w=600u l=0.5u ng=60 ; 420 uA, sets slew
+xsrcn foldn vbp vdd vdd sg13_lv_pmos w=600u l=0.5u ng=60
+
+* PMOS CASCODES
+xcasp outp vbpc foldp vdd sg13_lv_pmos w=400u l=0.5u ng=40 ; 210 uA branch
+xcasn outn vbpc foldn vdd sg13_lv_pmos w=400u l=0.5u ng=40
+
+* NMOS CASCODES
+xncasp outp vbnc sinkp vss sg13_lv_nmos w=300u l=1u ng=30
+xncasn outn vbnc sinkn vss sg13_lv_nmos w=300u l=1u ng=30
+
+* NMOS SINKS
+* The common-mode loop drives these gates, so vcmfb sits near vbn at balance
+xsinkp sinkp vcmfb vss vss sg13_lv_nmos w=294u l=1u ng=21 ; 21 bias units
+xsinkn sinkn vcmfb vss vss sg13_lv_nmos w=294u l=1u ng=21
+
+* WIRE ESTIMATES
+cwtail tail vss 10f
+cwfoldp foldp vss 15f
+cwfoldn foldn vss 15f
+cwsinkp sinkp vss 5f
+cwsinkn sinkn vss 5f
+cwoutp outp vss 30f
+cwoutn outn vss 30f
+.ends ota

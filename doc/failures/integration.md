@@ -1,0 +1,25 @@
+# Whole-circuit design failures
+
+## No operating point for the whole circuit
+
+The first function run at tt stopped with 'timestep too small' in the operating point. The summing nodes, the CMFB node, the boosted gates and the held outputs are defined only by capacitors, and the divider latches add more than one solution. Every whole-circuit bench now starts from a 100 ns supply ramp with `uic`, which is also the real power-up, and releases rst_n at 155 ns with the clock running.
+
+## First sample after reset is invalid
+
+The first function run at tt showed -117 mV of error on channel A's first sample after rst_n rose, and the output common mode 0.27 V high. While rst_n holds the divider, channel A's input switches have never had an off phase, so their boost capacitors are empty, and the CMFB banks are not refreshed. The common mode then needs about 900 ns of clocking to settle. The benches discard the first 18 samples (900 ns) after release. The control logic's ready output must cover this time, and is listed as pending with the logic.
+
+## Memory of the other channel through the summing nodes
+
+The function bench at tt showed each held value off by 0.9% of the other channel's previous value (4 mV at the ends of the swing). During the non-overlap gap the OTA runs open loop, and its summing nodes move by about 10 mV through the input pair's gate-drain capacitance. That charge, on the large input-pair gates, is shared into the next channel's top plates. Reducing the input pair from 200 um by 0.5 um to 100 um by 0.25 um per side halved the memory to about 0.45%, and the function error fell from 4.1 mV to 2.0 mV. The memory is the same for both channels, so it is a linear, time-invariant term that makes no spur in the sfdr bench (image below -100 dBc at tt).
+
+## Mismatch bench read the memory as channel mismatch
+
+The first mismatch run gave a 0.73% gain difference and 80 ps of skew with no device mismatch at all. Its levels alternated so that each channel's DC samples followed different values on the other channel. The stimulus now gives each level and the ramp to both channels in turn, and only samples whose predecessor had the same level (or was also on the ramp) are used.
+
+## Operating-point ties swamped by leakage
+
+In the stability bench at tt, 100 Mohm ties left the boosted gates 64 mV and the top plates 16 mV away from their transient voltages (gate leakage of the boosted switches, junction leakage of the summing-node switches). The ties are now 10 Mohm resistor pairs on the hold loops and 1 Mohm on the boosted gates, which brings the largest difference to about 1.3 mV. Both are far above the capacitors' impedance at the 100 kHz start of the loop-gain sweep.
+
+## Power printed from a deck parameter
+
+The first sfdr run at tt lost its power figure because `{vdd}` is not expanded inside `.control`. The deck now averages the product of the supply's current and voltage.
