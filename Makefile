@@ -6,7 +6,7 @@ CONFIG := signoff/sample_hold.toml
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all setup test pytest signoff spectrum sim clean
+.PHONY: all setup test pytest blocks signoff spectrum sim clean
 
 all: test
 
@@ -17,19 +17,27 @@ $(VENV)/.done: requirements.txt
 
 setup: $(VENV)/.done
 
+# Each test stage prints its own time
 pytest: setup
-	$(PYTHON) -m pytest -q
+	@start=$$(date +%s); $(PYTHON) -m pytest -q; status=$$?; \
+	echo "=== stage pytest took $$(( $$(date +%s) - start )) s"; exit $$status
+
+# Block benches of the design review (switches, stress, OTA, reference, phases) at every corner
+blocks: setup
+	@start=$$(date +%s); PATH=$(CURDIR)/$(VENV)/bin:$$PATH benches/blocks.sh; status=$$?; \
+	echo "=== stage blocks took $$(( $$(date +%s) - start )) s"; exit $$status
 
 # Whole sign-off run, every bench at every corner of the limits
 signoff: setup
-	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run $(CONFIG)
+	@start=$$(date +%s); PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run $(CONFIG); status=$$?; \
+	echo "=== stage signoff took $$(( $$(date +%s) - start )) s"; exit $$status
 
-test: pytest signoff
+test: pytest blocks signoff
 
 # Main job: whole circuit at tt, SFDR and its spectrum plot
 spectrum: setup
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(CONFIG) sfdr --corner tt
-	$(PYTHON) doc/plots/spectrum.py build/signoff/sample_hold.sim.sfdr/spec/sfdr/tt/sfdr.txt doc/plots/spectrum_tt.png
+	PYTHONPATH=$(CURDIR) $(PYTHON) doc/plots/spectrum.py build/signoff/sample_hold.sim.sfdr/spec/sfdr/tt/sfdr.txt doc/plots/spectrum_tt.png
 
 # One bench at one corner while designing: make sim BENCH=function CORNER=tt
 BENCH ?= function

@@ -61,6 +61,7 @@ vtie8 tie8 0 dc 0
 .control
 save all
 tran 0.1n 1045n 0 0.2n uic
+set tranplot = $curplot
 
 * TRANSIENT STATE IN B'S HOLD
 let last = length(time) - 1
@@ -81,12 +82,12 @@ let held7 = v(outap)[last]
 let held8 = v(outan)[last]
 
 * OPERATING POINT AT THE SAME INSTANT
-let tie = 2 * held_topp - held_bottomp
-alter vtiep = $&tie
-let tie = 2 * held_topn - held_bottomn
-alter vtien = $&tie
-let tie = 3 * held_cm - held_otap - held_otan
-alter vtiecm = $&tie
+let tiep = 2 * held_topp - held_bottomp
+let tien = 2 * held_topn - held_bottomn
+let tiecm = 3 * held_cm - held_otap - held_otan
+alter vtiep = $&tiep
+alter vtien = $&tien
+alter vtiecm = $&tiecm
 alter vtie1 = $&held1
 alter vtie2 = $&held2
 alter vtie3 = $&held3
@@ -111,22 +112,50 @@ alter rtie6 resistance = 1meg
 alter rtie7 resistance = 100meg
 alter rtie8 resistance = 100meg
 op
+
+* LEAKAGE CORRECTION
+* Leakage through the ties shifts the tied nodes; one correction of the tie sources by the
+* shift found removes most of it.
+let fixp = {$tranplot}.tiep - 2 * (v(xdut.xcore.xchb.topp) - {$tranplot}.held_topp)
+let fixn = {$tranplot}.tien - 2 * (v(xdut.xcore.xchb.topn) - {$tranplot}.held_topn)
+let fixcm = {$tranplot}.tiecm - 3 * (v(xdut.xcore.vcmfb) - {$tranplot}.held_cm)
+alter vtiep = $&fixp
+alter vtien = $&fixn
+alter vtiecm = $&fixcm
+let fix1 = 2 * {$tranplot}.held1 - v(xdut.xcore.xchb.xflipp.top)
+alter vtie1 = $&fix1
+let fix2 = 2 * {$tranplot}.held2 - v(xdut.xcore.xchb.xflipn.top)
+alter vtie2 = $&fix2
+let fix3 = 2 * {$tranplot}.held3 - v(xdut.xcore.xchb.xoutputp.top)
+alter vtie3 = $&fix3
+let fix4 = 2 * {$tranplot}.held4 - v(xdut.xcore.xchb.xoutputn.top)
+alter vtie4 = $&fix4
+let fix5 = 2 * {$tranplot}.held5 - v(xdut.xcore.xcha.xinputp.top)
+alter vtie5 = $&fix5
+let fix6 = 2 * {$tranplot}.held6 - v(xdut.xcore.xcha.xinputn.top)
+alter vtie6 = $&fix6
+let fix7 = 2 * {$tranplot}.held7 - v(outap)
+alter vtie7 = $&fix7
+let fix8 = 2 * {$tranplot}.held8 - v(outan)
+alter vtie8 = $&fix8
+op
+set opplot = $curplot
 let mismatch = vector(15)
-let mismatch[0] = abs(v(xdut.xcore.xchb.topp) - tran1.held_topp)
-let mismatch[1] = abs(v(xdut.xcore.xchb.topn) - tran1.held_topn)
-let mismatch[2] = abs(v(xdut.xcore.otap) - tran1.held_otap)
-let mismatch[3] = abs(v(xdut.xcore.otan) - tran1.held_otan)
-let mismatch[4] = abs(v(xdut.xcore.vcmfb) - tran1.held_cm)
-let mismatch[5] = abs(v(xdut.xcore.xchb.xflipp.top) - tran1.held1)
-let mismatch[6] = abs(v(xdut.xcore.xchb.xflipn.top) - tran1.held2)
-let mismatch[7] = abs(v(xdut.xcore.xchb.xoutputp.top) - tran1.held3)
-let mismatch[8] = abs(v(xdut.xcore.xchb.xoutputn.top) - tran1.held4)
-let mismatch[9] = abs(v(xdut.xcore.xcha.xinputp.top) - tran1.held5)
-let mismatch[10] = abs(v(xdut.xcore.xcha.xinputn.top) - tran1.held6)
-let mismatch[11] = abs(v(outap) - tran1.held7)
-let mismatch[12] = abs(v(outan) - tran1.held8)
-let mismatch[13] = abs(v(xdut.xcore.xchb.bottomp) - tran1.held_bottomp)
-let mismatch[14] = abs(v(xdut.xcore.xchb.bottomn) - tran1.held_bottomn)
+let mismatch[0] = abs(v(xdut.xcore.xchb.topp) - {$tranplot}.held_topp)
+let mismatch[1] = abs(v(xdut.xcore.xchb.topn) - {$tranplot}.held_topn)
+let mismatch[2] = abs(v(xdut.xcore.otap) - {$tranplot}.held_otap)
+let mismatch[3] = abs(v(xdut.xcore.otan) - {$tranplot}.held_otan)
+let mismatch[4] = abs(v(xdut.xcore.vcmfb) - {$tranplot}.held_cm)
+let mismatch[5] = abs(v(xdut.xcore.xchb.xflipp.top) - {$tranplot}.held1)
+let mismatch[6] = abs(v(xdut.xcore.xchb.xflipn.top) - {$tranplot}.held2)
+let mismatch[7] = abs(v(xdut.xcore.xchb.xoutputp.top) - {$tranplot}.held3)
+let mismatch[8] = abs(v(xdut.xcore.xchb.xoutputn.top) - {$tranplot}.held4)
+let mismatch[9] = abs(v(xdut.xcore.xcha.xinputp.top) - {$tranplot}.held5)
+let mismatch[10] = abs(v(xdut.xcore.xcha.xinputn.top) - {$tranplot}.held6)
+let mismatch[11] = abs(v(outap) - {$tranplot}.held7)
+let mismatch[12] = abs(v(outan) - {$tranplot}.held8)
+let mismatch[13] = abs(v(xdut.xcore.xchb.bottomp) - {$tranplot}.held_bottomp)
+let mismatch[14] = abs(v(xdut.xcore.xchb.bottomn) - {$tranplot}.held_bottomn)
 let op_mismatch_mv = 1000 * vecmax(mismatch)
 print op_mismatch_mv
 

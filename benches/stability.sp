@@ -95,6 +95,7 @@ vtie8 tie8 0 dc 0
 .control
 save all
 tran 0.1n 1045n 0 0.2n uic
+set tranplot = $curplot
 
 * TRANSIENT STATE IN B'S HOLD
 let last = length(time) - 1
@@ -115,12 +116,12 @@ let held7 = v(outap)[last]
 let held8 = v(outan)[last]
 
 * OPERATING POINT AT THE SAME INSTANT
-let tie = 2 * held_topp - held_bottomp
-alter vtiep = $&tie
-let tie = 2 * held_topn - held_bottomn
-alter vtien = $&tie
-let tie = 3 * held_cm - held_otap - held_otan
-alter vtiecm = $&tie
+let tiep = 2 * held_topp - held_bottomp
+let tien = 2 * held_topn - held_bottomn
+let tiecm = 3 * held_cm - held_otap - held_otan
+alter vtiep = $&tiep
+alter vtien = $&tien
+alter vtiecm = $&tiecm
 alter vtie1 = $&held1
 alter vtie2 = $&held2
 alter vtie3 = $&held3
@@ -145,22 +146,50 @@ alter rtie6 resistance = 1meg
 alter rtie7 resistance = 100meg
 alter rtie8 resistance = 100meg
 op
+
+* LEAKAGE CORRECTION
+* Leakage through the ties shifts the tied nodes; one correction of the tie sources by the
+* shift found removes most of it.
+let fixp = {$tranplot}.tiep - 2 * (v(xchb.topp) - {$tranplot}.held_topp)
+let fixn = {$tranplot}.tien - 2 * (v(xchb.topn) - {$tranplot}.held_topn)
+let fixcm = {$tranplot}.tiecm - 3 * (v(vcmfb) - {$tranplot}.held_cm)
+alter vtiep = $&fixp
+alter vtien = $&fixn
+alter vtiecm = $&fixcm
+let fix1 = 2 * {$tranplot}.held1 - v(xchb.xflipp.top)
+alter vtie1 = $&fix1
+let fix2 = 2 * {$tranplot}.held2 - v(xchb.xflipn.top)
+alter vtie2 = $&fix2
+let fix3 = 2 * {$tranplot}.held3 - v(xchb.xoutputp.top)
+alter vtie3 = $&fix3
+let fix4 = 2 * {$tranplot}.held4 - v(xchb.xoutputn.top)
+alter vtie4 = $&fix4
+let fix5 = 2 * {$tranplot}.held5 - v(xcha.xinputp.top)
+alter vtie5 = $&fix5
+let fix6 = 2 * {$tranplot}.held6 - v(xcha.xinputn.top)
+alter vtie6 = $&fix6
+let fix7 = 2 * {$tranplot}.held7 - v(outap)
+alter vtie7 = $&fix7
+let fix8 = 2 * {$tranplot}.held8 - v(outan)
+alter vtie8 = $&fix8
+op
+set opplot = $curplot
 let mismatch = vector(15)
-let mismatch[0] = abs(v(xchb.topp) - tran1.held_topp)
-let mismatch[1] = abs(v(xchb.topn) - tran1.held_topn)
-let mismatch[2] = abs(v(otap) - tran1.held_otap)
-let mismatch[3] = abs(v(otan) - tran1.held_otan)
-let mismatch[4] = abs(v(vcmfb) - tran1.held_cm)
-let mismatch[5] = abs(v(xchb.xflipp.top) - tran1.held1)
-let mismatch[6] = abs(v(xchb.xflipn.top) - tran1.held2)
-let mismatch[7] = abs(v(xchb.xoutputp.top) - tran1.held3)
-let mismatch[8] = abs(v(xchb.xoutputn.top) - tran1.held4)
-let mismatch[9] = abs(v(xcha.xinputp.top) - tran1.held5)
-let mismatch[10] = abs(v(xcha.xinputn.top) - tran1.held6)
-let mismatch[11] = abs(v(outap) - tran1.held7)
-let mismatch[12] = abs(v(outan) - tran1.held8)
-let mismatch[13] = abs(v(xchb.bottomp) - tran1.held_bottomp)
-let mismatch[14] = abs(v(xchb.bottomn) - tran1.held_bottomn)
+let mismatch[0] = abs(v(xchb.topp) - {$tranplot}.held_topp)
+let mismatch[1] = abs(v(xchb.topn) - {$tranplot}.held_topn)
+let mismatch[2] = abs(v(otap) - {$tranplot}.held_otap)
+let mismatch[3] = abs(v(otan) - {$tranplot}.held_otan)
+let mismatch[4] = abs(v(vcmfb) - {$tranplot}.held_cm)
+let mismatch[5] = abs(v(xchb.xflipp.top) - {$tranplot}.held1)
+let mismatch[6] = abs(v(xchb.xflipn.top) - {$tranplot}.held2)
+let mismatch[7] = abs(v(xchb.xoutputp.top) - {$tranplot}.held3)
+let mismatch[8] = abs(v(xchb.xoutputn.top) - {$tranplot}.held4)
+let mismatch[9] = abs(v(xcha.xinputp.top) - {$tranplot}.held5)
+let mismatch[10] = abs(v(xcha.xinputn.top) - {$tranplot}.held6)
+let mismatch[11] = abs(v(outap) - {$tranplot}.held7)
+let mismatch[12] = abs(v(outan) - {$tranplot}.held8)
+let mismatch[13] = abs(v(xchb.bottomp) - {$tranplot}.held_bottomp)
+let mismatch[14] = abs(v(xchb.bottomn) - {$tranplot}.held_bottomn)
 let op_mismatch_mv = 1000 * vecmax(mismatch)
 
 * DIFFERENTIAL LOOP
@@ -170,6 +199,7 @@ alter @vinjp[acmag] = 0.5
 alter @vinjn[acmag] = 0.5
 alter @vinjn[acphase] = 180
 ac dec 20 100k 20g
+set dmplot = $curplot
 let tv = -(v(sumn) - v(sump)) / (v(gatep) - v(gaten))
 alter @vinjp[acmag] = 0
 alter @vinjn[acmag] = 0
@@ -179,7 +209,7 @@ alter @iinjn[acphase] = 180
 ac dec 20 100k 20g
 let iy = 0.5 * (i(vinjp) - i(vinjn))
 let ti = iy / (0.5 - iy)
-let tdm = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
+let tdm = ({$dmplot}.tv * ti - 1) / ({$dmplot}.tv + ti + 2)
 let tdm_db = db(tdm)
 let tdm_phase = 180 / pi * cph(tdm)
 meas ac dm_lowf_db find tdm_db at=100k
@@ -187,19 +217,21 @@ meas ac dm_crossover when tdm_db=0 fall=1
 meas ac dm_phase find tdm_phase at=dm_crossover
 let phase_margin_deg = 180 + dm_phase
 let dm_crossover_mhz = dm_crossover / 1e6
+set dmresult = $curplot
 alter @iinjp[acmag] = 0
 alter @iinjn[acmag] = 0
 
 * COMMON-MODE LOOP
 alter @vinjcm[acmag] = 1
 ac dec 20 100k 20g
+set cmplot = $curplot
 let tv = -v(vcmfb) / v(gatecm)
 alter @vinjcm[acmag] = 0
 alter @iinjcm[acmag] = 1
 ac dec 20 100k 20g
 let iy = i(vinjcm)
 let ti = iy / (1 - iy)
-let tcm = (ac3.tv * ti - 1) / (ac3.tv + ti + 2)
+let tcm = ({$cmplot}.tv * ti - 1) / ({$cmplot}.tv + ti + 2)
 let tcm_db = db(tcm)
 let tcm_phase = 180 / pi * cph(tcm)
 meas ac cm_lowf_db find tcm_db at=100k
@@ -209,10 +241,10 @@ let cmfb_margin_deg = 180 + cm_phase
 let cm_crossover_mhz = cm_crossover / 1e6
 
 * A margin is printed only when the operating point matches the transient within 5 mV
-let op_mismatch_mv = op1.op_mismatch_mv
-let dm_lowf_db = ac2.dm_lowf_db
-let dm_crossover_mhz = ac2.dm_crossover_mhz
-let phase_margin_deg = ac2.phase_margin_deg
+let op_mismatch_mv = {$opplot}.op_mismatch_mv
+let dm_lowf_db = {$dmresult}.dm_lowf_db
+let dm_crossover_mhz = {$dmresult}.dm_crossover_mhz
+let phase_margin_deg = {$dmresult}.phase_margin_deg
 print op_mismatch_mv dm_lowf_db dm_crossover_mhz cm_lowf_db cm_crossover_mhz
 if op_mismatch_mv < 5
   print phase_margin_deg cmfb_margin_deg

@@ -2,7 +2,7 @@
 
 * INPUT PAIR
 * Two instances so that each half draws its own mismatch
-xinp foldn inp tail vss sg13_lv_nmos w=100u l=0.25u ng=10 ; gm/Id near 20, dominant noise
+xinp foldn inp tail vss sg13_lv_nmos w=100u l=0.25u ng=10 ; gm/Id near 20, small gate for channel memory
 xinn foldp inn tail vss sg13_lv_nmos w=100u l=0.25u ng=10
 xtail tail vbn vss vss sg13_lv_nmos w=588u l=1u ng=42 ; 42 bias units, 420 uA
 

@@ -71,8 +71,9 @@ the figures and the runs that made them.
        so .ac and .noise operate on a dead circuit.
      - medium
      - Phase state from the DC levels of clk and rst_n. Each capacitor-only node is tied by a
-       bench-only noiseless 1 Tohm path to its voltage at the same instant of a transient in the same
-       deck, and .noise runs from 1 kHz to 100 GHz.
+       bench-only noiseless path to its voltage at the same instant of a transient in the same deck,
+       and .noise runs from 1 kHz to 100 GHz. The planned 1 Tohm ties were swamped by gate and
+       junction leakage, so the hold loops use 10 Mohm resistor pairs and the boosted gates 1 Mohm.
      - ``stability`` and ``noise`` benches print ``op_mismatch_mv`` and fail above 5 mV
    * - R9
      - CI takes about twice the old estimate.

@@ -19,3 +19,5 @@ On ota_loop at tt, 1 Tohm ties left the summing nodes 0.35 V away from their tra
 ## Differential kick from the CMFB refresh
 
 On ota_loop at tt the differential output settles to within 0.1 mV in 10 ns after the step, then drops by 6 mV at the next phi1 edge and stays there, so error_pct_40ns reads 1.4% against the 200 ns value. The refresh capacitors come back charged to the same vocm minus vbn on both sides while the sensing capacitors carry the 0.45 V differential output. This is not resolved yet.
+
+The whole-circuit settling bench, where the OTA holds the real channels, shows at most 0.033% at 40 ns (ss_hot), so the 6 mV shift is specific to this block bench with its series step sources. It has not been analysed further.
