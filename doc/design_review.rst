@@ -104,4 +104,6 @@ the figures and the runs that made them.
      - Both channels and the OTA output first hold the opposite full-scale level, then the next
        sample steps by 0.9 V and its hold is extended to 250 ns. Both channels, both polarities,
        worst reported.
-     - ``settling`` bench, four cases
+     - ``settling`` bench, four cases. A one-off run of this deck at tt (schematic) with the
+       friendly order, each load already at its final value, read at most 0.0009% against 0.0061%
+       with the worst-load order.

@@ -81,7 +81,7 @@ def test_sfdr_of_an_ideal_sampler_with_gain_mismatch(tmp_path, capsys):
     assert result["amplitude_v"] == pytest.approx(0.45, rel=1e-3)
 
 
-def test_settling_worst_of_four_cases(tmp_path, capsys):
+def settling_edges_and_values():
     period = synthetic.PERIOD
     edges = [100e-9 + k * period for k in range(6)]
     edges = edges + [edges[-1] + period, edges[-1] + period + 210e-9]
@@ -96,6 +96,12 @@ def test_settling_worst_of_four_cases(tmp_path, capsys):
         values[k] = 0.45
     values[13], values[14] = -0.45, -0.45
     values[15] = -0.45
+    return edges, values
+
+
+def test_settling_worst_of_four_cases(tmp_path, capsys):
+    edges, values = settling_edges_and_values()
+
     def settle(elapsed, final, previous):
         return final + (previous - final) * np.exp(-elapsed / 5.5e-9)
 
@@ -106,6 +112,22 @@ def test_settling_worst_of_four_cases(tmp_path, capsys):
     expected = 100 * 2 * math.exp(-40e-9 / 5.5e-9)
     assert result["error_pct"] == pytest.approx(expected, rel=1e-2)
     assert set(result) >= {"error_a_pos_pct", "error_b_pos_pct", "error_a_neg_pct", "error_b_neg_pct"}
+
+
+def test_settling_picks_the_slower_polarity_in_either_order(tmp_path, capsys):
+    edges, values = settling_edges_and_values()
+    for slow in (1.0, -1.0):
+        def settle(elapsed, final, previous):
+            tau = 6e-9 if final * slow > 0 else 4e-9
+            return final + (previous - final) * np.exp(-elapsed / tau)
+
+        table = synthetic.build(held_signal(edges, values), edges, settle=settle)
+        synthetic.write(tmp_path / "settling.txt", table)
+        assert main(["settling", "--dir", str(tmp_path)]) == 0
+        result = figures(capsys)
+        worse = "pos" if slow > 0 else "neg"
+        assert result["error_pct"] == pytest.approx(result[f"error_a_{worse}_pct"])
+        assert result["error_pct"] == pytest.approx(100 * 2 * math.exp(-40e-9 / 6e-9), rel=1e-2)
 
 
 def test_mismatch_recovers_gain_skew_and_offset(tmp_path, capsys):

@@ -70,4 +70,4 @@ While designing, `make sim BENCH=function CORNER=tt` runs one bench at one corne
 
 ## CI
 
-`.ci/run` checks the tools, makes the Python environment and runs `make test`, printing the time of each stage. On 8 cores the run above took 3 s for pytest, 46 s for the block benches and 15 min for `signoff run`.
+`.ci/run` checks the tools, makes the Python environment and runs `make test`, printing the time of each stage. On 8 cores, in a fresh clone with an empty HOME, the stages took 16 s (Python environment), 2 s (pytest), 45 s (block benches) and 823 s (`signoff run`), 886 s in all.
