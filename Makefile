@@ -17,20 +17,20 @@ $(VENV)/.done: requirements.txt
 
 setup: $(VENV)/.done
 
-# Each test stage prints its own time
+# Each test stage prints its own time: $(call timed,NAME,COMMAND)
+timed = @start=$$(date +%s); $(2); status=$$?; \
+	echo "=== stage $(1) took $$(( $$(date +%s) - start )) s"; exit $$status
+
 pytest: setup
-	@start=$$(date +%s); $(PYTHON) -m pytest -q; status=$$?; \
-	echo "=== stage pytest took $$(( $$(date +%s) - start )) s"; exit $$status
+	$(call timed,pytest,$(PYTHON) -m pytest -q)
 
 # Block benches of the design review (switches, stress, OTA, reference, phases) at every corner
 blocks: setup
-	@start=$$(date +%s); PATH=$(CURDIR)/$(VENV)/bin:$$PATH benches/blocks.sh; status=$$?; \
-	echo "=== stage blocks took $$(( $$(date +%s) - start )) s"; exit $$status
+	$(call timed,blocks,PATH=$(CURDIR)/$(VENV)/bin:$$PATH benches/blocks.sh)
 
 # Whole sign-off run, every bench at every corner of the limits
 signoff: setup
-	@start=$$(date +%s); PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run $(CONFIG); status=$$?; \
-	echo "=== stage signoff took $$(( $$(date +%s) - start )) s"; exit $$status
+	$(call timed,signoff,PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run $(CONFIG))
 
 test: pytest blocks signoff
 

@@ -139,7 +139,6 @@ alter vtie7 = $&fix7
 let fix8 = 2 * {$tranplot}.held8 - v(outan)
 alter vtie8 = $&fix8
 op
-set opplot = $curplot
 let mismatch = vector(15)
 let mismatch[0] = abs(v(xdut.xcore.xchb.topp) - {$tranplot}.held_topp)
 let mismatch[1] = abs(v(xdut.xcore.xchb.topn) - {$tranplot}.held_topn)

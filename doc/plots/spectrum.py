@@ -9,6 +9,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
+from measure.__main__ import RECORD_CYCLES, RECORD_LENGTH
 from measure.held import held_samples, record
 from measure.spectrum import analyze_tone, power_spectrum
 from measure.waveform import read_table
@@ -23,12 +24,12 @@ def main():
     arguments = parser.parse_args()
 
     table = read_table(arguments.table, ["sig", "outa", "outb", "hold_a", "hold_b"])
-    values = record(held_samples(table), arguments.skip, 128)
+    values = record(held_samples(table), arguments.skip, RECORD_LENGTH)
     values = values - np.mean(values)
-    result = analyze_tone(values, 31)
+    result = analyze_tone(values, RECORD_CYCLES)
     power = power_spectrum(values)
     level = 10 * np.log10(np.maximum(power / power[result["fundamental_bin"]], 1e-20))
-    frequency = np.arange(power.size) * 20.0 / 128
+    frequency = np.arange(power.size) * 20.0 / RECORD_LENGTH
 
     figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=100)
     axes.vlines(frequency, -160, level, linewidth=1.2)
