@@ -1,9 +1,13 @@
 .subckt core vinp vinn vcmi vocm vbn vbnc vbp vbpc phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb
-+ outap outan outbp outbn vdd vss
++ outap outan outbp outbn sump sumn ota_inp ota_inn vcmfb ota_cmfb vdd vss
+
+* LOOP PORTS
+* Both loops stay open at the boundary so that the stability bench can break them without
+* editing the netlist. The level above joins sump to ota_inn, sumn to ota_inp and vcmfb to ota_cmfb.
 
 * SHARED AMPLIFIER
 * The top plate that samples vinp drives the inverting input, so the flipped plate lands on otap
-xota sumn sump otap otan vcmfb vbn vbnc vbp vbpc vdd vss ota
+xota ota_inp ota_inn otap otan ota_cmfb vbn vbnc vbp vbpc vdd vss ota
 xcmfb otap otan vcmfb vocm vbn phi1 phi1b phi2 phi2b vdd vss cmfb
 
 * CHANNEL A

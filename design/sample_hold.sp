@@ -4,7 +4,7 @@ xbias iref vbn vbnc vbp vbpc vdd vss bias
 xref vocm vcmi vdd vss reference
 xphase clk rst_n phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb hold_a hold_b vdd vss phase_generator
 xcore vinp vinn vcmi vocm vbn vbnc vbp vbpc phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb
-+ outap outan outbp outbn vdd vss core
++ outap outan outbp outbn sump sumn sumn sump vcmfb vcmfb vdd vss core
 
 * WIRE ESTIMATES
 * Phase lines cross the core to both channels and the CMFB
