@@ -5,8 +5,10 @@ CONFIG := signoff/sample_hold.toml
 
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
+comma := ,
+SHELL := /bin/bash
 
-.PHONY: all setup test pytest blocks signoff spectrum sim clean
+.PHONY: all setup test pytest blocks signoff spectrum sim crossed fullscale mismatch-corners sfdr-sample clean
 
 all: test
 
@@ -28,22 +30,57 @@ pytest: setup
 blocks: setup
 	$(call timed,blocks,PATH=$(CURDIR)/$(VENV)/bin:$$PATH benches/blocks.sh)
 
-# Whole sign-off run, every bench at every corner of the limits
+# Whole sign-off run of every configuration, each timed
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 signoff: setup
-	$(call timed,signoff,PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run $(CONFIG))
+	@status=0; for config in $(CONFIGS); do \
+		start=$$(date +%s); \
+		PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run $$config || status=1; \
+		echo "=== stage signoff $$config took $$(( $$(date +%s) - start )) s"; \
+	done; exit $$status
 
 test: pytest blocks signoff
+
+# The sfdr bench's record, as its post command reads it
+SFDR_RECORD := --cycles 31 --length 128
 
 # Main job: whole circuit at tt, SFDR and its spectrum plot
 spectrum: setup
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(CONFIG) sfdr --corner tt
-	PYTHONPATH=$(CURDIR) $(PYTHON) doc/plots/spectrum.py build/signoff/sample_hold.sim.sfdr/spec/sfdr/tt/sfdr.txt doc/plots/spectrum_tt.png
+	PYTHONPATH=$(CURDIR) $(PYTHON) doc/plots/spectrum.py $(SFDR_RECORD) \
+		build/signoff/sample_hold.sim.sfdr/spec/sfdr/tt/sfdr.txt doc/plots/spectrum_tt.png
 
 # One bench at one corner while designing: make sim BENCH=function CORNER=tt
 BENCH ?= function
 CORNER ?= tt
 sim: setup
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# RUNS OUTSIDE CI
+# Longer sweeps whose results the datasheet records. Each leaves its log in build/runs.
+EXTRA := benches/crossed.toml
+JOBS ?= 8
+CROSSED_CORNERS := ss_cold_hv,ff_hot_lv,sf_cold,sf_hot,fs_cold,fs_hot,ss_hot_xp,ss_cold_xp,ff_cold_xp
+BLOCK_BENCHES := switch_ron bootstrap_stress ota_gain ota_loop reference_settle channel_track phase_timing
+run = @set -o pipefail; mkdir -p build/runs; PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(1) -j $(JOBS) --out build/runs/$(2) \
+	2>&1 | tee build/runs/$(2).log
+
+# Each block's shortest bench at the crossed corners
+crossed: setup
+	$(call run,$(EXTRA) $(BLOCK_BENCHES) --corner $(CROSSED_CORNERS),crossed)
+
+# Full-scale input (1.0 Vpp) at the slow corners
+fullscale: setup
+	$(call run,$(CONFIG) sfdr --corner ss_hot$(comma)ss_cold --at amplitude=0.5,fullscale)
+
+# Image spur, offset difference and skew with 20 samples at the other locked corners
+mismatch-corners: setup
+	$(call run,$(EXTRA) mismatch --corner ss_hot$(comma)ss_cold$(comma)ff_cold --samples 20,mismatch_corners)
+
+# The sfdr bench with mismatch samples 1 to SAMPLE at tt; sample SAMPLE is the one read
+SAMPLE ?= 8
+sfdr-sample: setup
+	$(call run,$(EXTRA) sfdr --corner tt --samples $(SAMPLE),sfdr_sample)
 
 clean:
 	rm -rf build

@@ -9,7 +9,9 @@ xiref iref vdd iref_source
 
 * INPUT
 * 31 cycles in 128 samples at 20 MS/s; the record starts at 1070 ns, 900 ns after reset is released.
-vsig sig 0 sin(0 0.45 4.84375meg 0 0 17)
+* The full-scale run sets amplitude to 0.5.
+.param amplitude=0.45
+vsig sig 0 sin(0 {amplitude} 4.84375meg 0 0 17)
 xbuf sig vinp vinn sensor_buffer
 
 * CLOCK AND RESET

@@ -1,4 +1,4 @@
-startup: whole sample-and-hold from a 100 ns supply ramp, output common mode and vocm at 1.5 us
+startup: whole sample-and-hold from a 100 ns supply ramp, output common mode and vocm at 1.5 us, early and late reset release
 .include $ROOT/benches/bench_models.sp
 .include $ROOT/design/core.sp
 .include $ROOT/design/sample_hold.sp
@@ -12,9 +12,11 @@ vsig sig 0 0
 xbuf sig vinp vinn sensor_buffer
 
 * CLOCK AND RESET
-* The clock runs from the end of the ramp; reset is released 100 ns later.
+* The clock runs from the end of the ramp. The first run releases reset 100 ns later, the
+* second holds it until 1.0 us, so the common mode must already be in place under reset.
 xclk clk clock_source period=50n delay=119.9n
 xrst rst_n reset_source trelease=195n
+.csparam vdd={vdd}
 
 * DEVICE AND SUB-ADC LOADS
 xdut vdd 0 vinp vinn clk rst_n iref outap outan outbp outbn hold_a hold_b sample_hold
@@ -22,21 +24,42 @@ xloada outap outan 0 adc_load
 xloadb outbp outbn 0 adc_load
 
 .control
-save v(outap) v(outan) v(outbp) v(outbn) v(xdut.vocm)
-tran 0.1n 3000n 0 0.25n uic
-let cma = 0.5 * (v(outap) + v(outan))
-let cmb = 0.5 * (v(outbp) + v(outbn))
-meas tran cma_early avg cma from=1450n to=1550n
-meas tran cmb_early avg cmb from=1450n to=1550n
-meas tran cma_final avg cma from=2900n to=3000n
-meas tran cmb_final avg cmb from=2900n to=3000n
-meas tran vocm_early avg v(xdut.vocm) from=1450n to=1550n
-meas tran vocm_final avg v(xdut.vocm) from=2900n to=3000n
-let cm_error_a = abs(cma_early - cma_final) * 1000
-let cm_error_b = abs(cmb_early - cmb_final) * 1000
-let cm_error_mv = 0.5 * (cm_error_a + cm_error_b + abs(cm_error_a - cm_error_b))
-let vocm_error_mv = abs(vocm_early - vocm_final) * 1000
-let cm_final_v = cma_final
-print cm_error_mv vocm_error_mv cm_final_v
+save v(outap) v(outan) v(outbp) v(outbn) v(xdut.vocm) v(rst_n)
+set worst = 0
+set vocm_worst = 0
+set released = 0
+foreach release 195n 1000n
+  let edge_end = $release + 200p
+  alter @v.xrst.vpwl[pwl] = [ 0 0 $release 0 $&edge_end $&vdd ]
+  tran 0.1n 3000n 0 0.25n uic
+  let cma = 0.5 * (v(outap) + v(outan))
+  let cmb = 0.5 * (v(outbp) + v(outbn))
+  meas tran cma_early avg cma from=1450n to=1550n
+  meas tran cmb_early avg cmb from=1450n to=1550n
+  meas tran cma_final avg cma from=2900n to=3000n
+  meas tran cmb_final avg cmb from=2900n to=3000n
+  meas tran vocm_early avg v(xdut.vocm) from=1450n to=1550n
+  meas tran vocm_final avg v(xdut.vocm) from=2900n to=3000n
+  meas tran rst_high find v(rst_n) at=1100n
+  let cm_error = 1000 * max(abs(cma_early - cma_final), abs(cmb_early - cmb_final))
+  let vocm_error = 1000 * abs(vocm_early - vocm_final)
+  echo release at $release: cm_error $&cm_error mV, vocm error $&vocm_error mV, final $&cma_final V
+  if rst_high > 0.5 * vdd
+    let released = $released + 1
+    set released = "$&released"
+  end
+  if cm_error > $worst
+    set worst = "$&cm_error"
+  end
+  if vocm_error > $vocm_worst
+    set vocm_worst = "$&vocm_error"
+  end
+end
+if $released = 2
+  echo cm_error_mv = $worst
+  echo vocm_error_mv = $vocm_worst
+else
+  echo "reset was not released in every run"
+end
 .endc
 .end

@@ -6,8 +6,8 @@ xccn outn vcmfb cap_cmim w=11.5u l=11.5u
 
 * BANK A
 * Charged on phi1 and placed across the sensing capacitors on phi2
-xcrap topap botap cap_cmim w=7.3u l=7.3u ; 80 fF, refresh ratio 0.29
-xcran topan botan cap_cmim w=7.3u l=7.3u
+xcrap topap botap cap_cmim w=11.5u l=11.5u ; 200 fF, refresh ratio 0.5 for a fast start after reset
+xcran topan botan cap_cmim w=11.5u l=11.5u
 xsap1 topap vocm phi1 phi1b vdd vss cmfb_gate
 xsan1 topan vocm phi1 phi1b vdd vss cmfb_gate
 xsap2 botap vbn phi1 phi1b vdd vss cmfb_gate
@@ -18,8 +18,8 @@ xsap4 botap vcmfb phi2 phi2b vdd vss cmfb_gate
 xsan4 botan vcmfb phi2 phi2b vdd vss cmfb_gate
 
 * BANK B
-xcrbp topbp botbp cap_cmim w=7.3u l=7.3u
-xcrbn topbn botbn cap_cmim w=7.3u l=7.3u
+xcrbp topbp botbp cap_cmim w=11.5u l=11.5u
+xcrbn topbn botbn cap_cmim w=11.5u l=11.5u
 xsbp1 topbp vocm phi2 phi2b vdd vss cmfb_gate
 xsbn1 topbn vocm phi2 phi2b vdd vss cmfb_gate
 xsbp2 botbp vbn phi2 phi2b vdd vss cmfb_gate

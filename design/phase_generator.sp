@@ -1,4 +1,5 @@
-.subckt phase_generator clk rst_n phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb hold_a hold_b vdd vss
+.subckt phase_generator clk rst_n phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb hold_a hold_b
++ cmfb1 cmfb1b cmfb2 cmfb2b outa_en outa_enb outb_en outb_enb vdd vss
 
 * LOCAL GATES
 .subckt inverter in out vdd vss wn=0.5u wp=1.2u ngn=1 ngp=1 len=0.13u
@@ -105,6 +106,27 @@ xm2c main_2n main_2 vdd vss inverter wn=3u wp=7u ngn=1 ngp=3
 xm1d main_1 phi1b vdd vss inverter wn=16u wp=40u ngn=8 ngp=16 ; 0.65 pF in 200 ps at ss
 xm2d main_2 phi2b vdd vss inverter wn=16u wp=40u ngn=8 ngp=16
 
+* OUTPUT SWITCH ENABLES
+* Each channel's output switch follows that channel's advanced hold phase, and both are closed
+* under reset so that the channel outputs start at the OTA output common mode at release.
+xoa early_2d rst_n outa_en vdd vss nand2 wn=1u wp=2u ; two bootstrap switches, 20 fF
+xob early_1d rst_n outb_en vdd vss nand2 wn=1u wp=2u
+xoab outa_en outa_enb vdd vss inverter wn=1u wp=2u
+xobb outb_en outb_enb vdd vss inverter wn=1u wp=2u
+
+* CMFB PHASES
+* The CMFB banks follow phi1 and phi2, but under reset they swap on every clk edge, because the
+* divider is held then and a bank that is never refreshed lets the output common mode drift.
+xcmclk clk cmfb_clkb vdd vss inverter
+xcm1r rst cmfb_clkb cm1_reset vdd vss nand2
+xcm1p rst_n phi1 cm1_run vdd vss nand2
+xcm1 cm1_reset cm1_run cmfb1 vdd vss nand2 wn=1u wp=2u ; 10 tgate gates, 30 fF
+xcm1b cmfb1 cmfb1b vdd vss inverter wn=1u wp=2u
+xcm2r rst clk cm2_reset vdd vss nand2
+xcm2p rst_n phi2 cm2_run vdd vss nand2
+xcm2 cm2_reset cm2_run cmfb2 vdd vss nand2 wn=1u wp=2u
+xcm2b cmfb2 cmfb2b vdd vss inverter wn=1u wp=2u
+
 * WIRE ESTIMATES
 cw_clk clk vss 10f
 cw_clkb clkb vss 3f
@@ -128,5 +150,13 @@ cw_phi2e phi2e vss 50f
 cw_phi2eb phi2eb vss 50f
 cw_holda hold_a vss 20f
 cw_holdb hold_b vss 20f
+cw_outa_en outa_en vss 20f
+cw_outa_enb outa_enb vss 20f
+cw_outb_en outb_en vss 20f
+cw_outb_enb outb_enb vss 20f
+cw_cmfb1 cmfb1 vss 20f
+cw_cmfb1b cmfb1b vss 20f
+cw_cmfb2 cmfb2 vss 20f
+cw_cmfb2b cmfb2b vss 20f
 
 .ends phase_generator

@@ -19,9 +19,7 @@ from .settling import settling_error_pct
 from .spectrum import analyze_tone
 from .waveform import crossings, midlevel, read_table, value_at
 
-INPUT_HZ = 4.84375e6      # 31 cycles in 128 samples at 20 MS/s
-RECORD_CYCLES = 31
-RECORD_LENGTH = 128
+INPUT_HZ = 4.84375e6      # mismatch bench: image spur frequency
 FULL_SWING = 0.45         # differential peak at 0.9 Vpp
 
 
@@ -55,8 +53,8 @@ def bench_function(folder, arguments):
 def bench_sfdr(folder, arguments):
     table = read_table(os.path.join(folder, "sfdr.txt"), ["sig", "outa", "outb", "hold_a", "hold_b"])
     samples = held_samples(table)
-    values = record(samples, arguments.skip, RECORD_LENGTH)
-    result = analyze_tone(values - np.mean(values), RECORD_CYCLES)
+    values = record(samples, arguments.skip, arguments.length)
+    result = analyze_tone(values - np.mean(values), arguments.cycles)
     emit("sfdr_db", result["sfdr_db"])
     emit("sndr_db", result["sndr_db"])
     emit("amplitude_v", result["amplitude"])
@@ -180,12 +178,16 @@ def main(argv=None):
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--samples", type=int, default=16, help="function: samples the deck makes")
     parser.add_argument("--skip", type=int, default=0, help="samples after reset that are not used")
+    parser.add_argument("--cycles", type=int, help="sfdr: input periods in the record")
+    parser.add_argument("--length", type=int, help="sfdr: samples in the record")
     parser.add_argument("--cases", type=int, default=4, help="settling: extended holds the deck makes")
     parser.add_argument("--extended", type=float, default=190e-9, help="settling: shortest extended hold")
     parser.add_argument("--after", type=float, default=40e-9, help="settling: read time after hold begins")
     parser.add_argument("--steady", type=float, default=1e3, help="mismatch: largest slope of a steady level, V/s")
     parser.add_argument("--ramp", type=float, default=1e6, help="mismatch: smallest slope of a ramp, V/s")
     arguments = parser.parse_args(argv)
+    if arguments.bench == "sfdr" and (arguments.cycles is None or arguments.length is None):
+        parser.error("sfdr needs --cycles and --length from the bench's record")
     try:
         BENCHES[arguments.bench](arguments.dir, arguments)
     except ValueError as error:

@@ -42,6 +42,10 @@ def analyze_tone(samples, cycles, harmonics=9):
     fundamental = power[fundamental_bin]
     if fundamental <= 0.0:
         raise ValueError("the record has no power at the input frequency")
+    largest_bin = int(np.argmax(power[1:])) + 1
+    if largest_bin != fundamental_bin:
+        raise ValueError(f"the largest tone is in bin {largest_bin}, not in bin {fundamental_bin} "
+                         f"of {cycles} cycles in {length} samples")
 
     spurs = power.copy()
     spurs[0] = 0.0

@@ -74,7 +74,7 @@ def test_sfdr_of_an_ideal_sampler_with_gain_mismatch(tmp_path, capsys):
     signal = lambda t: 0.45 * math.sin(2 * math.pi * 4.84375e6 * (t - edges[0]) + 0.4)
     table = synthetic.build(signal, edges, gain_a=1.001, gain_b=0.999)
     synthetic.write(tmp_path / "sfdr.txt", table)
-    assert main(["sfdr", "--dir", str(tmp_path)]) == 0
+    assert main(["sfdr", "--dir", str(tmp_path), "--cycles", "31", "--length", "128"]) == 0
     result = figures(capsys)
     assert result["image_dbc"] == pytest.approx(20 * math.log10(0.001), abs=0.05)
     assert result["sfdr_db"] == pytest.approx(60.0, abs=0.05)
@@ -183,9 +183,35 @@ def test_mismatch_ignores_the_memory_of_the_other_channel(tmp_path, capsys):
     assert result["image_dbc"] == -200.0
 
 
+def test_sfdr_of_another_record_length(tmp_path, capsys):
+    edges = synthetic.regular_edges(72)
+    signal = lambda t: 0.45 * math.sin(2 * math.pi * 20e6 * 17 / 64 * (t - edges[0]) + 0.4)
+    table = synthetic.build(signal, edges, gain_a=1.001, gain_b=0.999)
+    synthetic.write(tmp_path / "sfdr.txt", table)
+    assert main(["sfdr", "--dir", str(tmp_path), "--skip", "4", "--cycles", "17", "--length", "64"]) == 0
+    result = figures(capsys)
+    assert result["sfdr_db"] == pytest.approx(60.0, abs=0.05)
+
+
+def test_sfdr_refuses_a_record_read_with_the_wrong_cycle_count(tmp_path, capsys):
+    edges = synthetic.regular_edges(136)
+    signal = lambda t: 0.45 * math.sin(2 * math.pi * 20e6 * 63 / 128 * (t - edges[0]) + 0.4)
+    synthetic.write(tmp_path / "sfdr.txt", synthetic.build(signal, edges))
+    assert main(["sfdr", "--dir", str(tmp_path), "--cycles", "63", "--length", "128"]) == 0
+    capsys.readouterr()
+    assert main(["sfdr", "--dir", str(tmp_path), "--cycles", "31", "--length", "128"]) == 1
+    assert "sfdr_db" not in capsys.readouterr().out
+
+
+def test_sfdr_needs_the_record_from_the_bench(tmp_path):
+    with pytest.raises(SystemExit):
+        main(["sfdr", "--dir", str(tmp_path)])
+
+
 def test_missing_table_fails(tmp_path, capsys):
-    for bench in ("function", "sfdr", "settling", "mismatch"):
+    for bench in ("function", "settling", "mismatch"):
         assert main([bench, "--dir", str(tmp_path)]) == 1
+    assert main(["sfdr", "--dir", str(tmp_path), "--cycles", "31", "--length", "128"]) == 1
 
 
 def test_garbled_and_short_tables_fail(tmp_path, capsys):

@@ -75,6 +75,12 @@ def test_amplitude_error_by_two_is_seen():
     assert result["sfdr_db"] == pytest.approx(66.0, abs=0.1)
 
 
+def test_tone_outside_the_named_bin_is_refused():
+    with pytest.raises(ValueError, match="bin 63"):
+        analyze_tone(tone(63, 0.45), CYCLES)
+    assert analyze_tone(tone(63, 0.45), 63)["fundamental_bin"] == 63
+
+
 def test_incoherent_record_is_refused():
     with pytest.raises(ValueError):
         analyze_tone(tone(32), 32)

@@ -9,7 +9,6 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from measure.__main__ import RECORD_CYCLES, RECORD_LENGTH
 from measure.held import held_samples, record
 from measure.spectrum import analyze_tone, power_spectrum
 from measure.waveform import read_table
@@ -20,16 +19,18 @@ def main():
     parser.add_argument("table", help="sfdr.txt written by the sfdr bench")
     parser.add_argument("png")
     parser.add_argument("--skip", type=int, default=18)
+    parser.add_argument("--cycles", type=int, required=True, help="input periods in the record")
+    parser.add_argument("--length", type=int, required=True, help="samples in the record")
     parser.add_argument("--title", default="sfdr bench, schematic, tt")
     arguments = parser.parse_args()
 
     table = read_table(arguments.table, ["sig", "outa", "outb", "hold_a", "hold_b"])
-    values = record(held_samples(table), arguments.skip, RECORD_LENGTH)
+    values = record(held_samples(table), arguments.skip, arguments.length)
     values = values - np.mean(values)
-    result = analyze_tone(values, RECORD_CYCLES)
+    result = analyze_tone(values, arguments.cycles)
     power = power_spectrum(values)
     level = 10 * np.log10(np.maximum(power / power[result["fundamental_bin"]], 1e-20))
-    frequency = np.arange(power.size) * 20.0 / RECORD_LENGTH
+    frequency = np.arange(power.size) * 20.0 / arguments.length
 
     figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=100)
     axes.vlines(frequency, -160, level, linewidth=1.2)
