@@ -30,7 +30,7 @@ vhalf vhalf 0 {vdd/2}
 xclk clk clock_source period={period} delay={clkdelay}
 xrst rst_n reset_source trelease={trelease}
 xdut clk rst_n phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb hold_a hold_b cmfb1 cmfb1b cmfb2 cmfb2b
-+ outa_en outa_enb outb_en outb_enb vdd vss
++ outa_en outa_enb outb_en outb_enb clampb vdd vss
 + phase_generator
 xload phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb hold_a hold_b phase_loads
 

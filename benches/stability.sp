@@ -21,14 +21,14 @@ rreset resetsrc rst_n 100
 xbias iref vbn vbnc vbp vbpc vdd 0 bias
 xref vocm vcmi vdd 0 reference
 xphase clk rst_n phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb hold_a hold_b cmfb1 cmfb1b cmfb2 cmfb2b
-+ outa_en outa_enb outb_en outb_enb vdd 0
++ outa_en outa_enb outb_en outb_enb clampb vdd 0
 + phase_generator
 xota gatep gaten otap otan gatecm vbn vbnc vbp vbpc vdd 0 ota
 xcmfb otap otan vcmfb vocm vbn cmfb1 cmfb1b cmfb2 cmfb2b vdd 0 cmfb
 xcha vinp vinn sump sumn otap otan outap outan vcmi phi1 phi1b phi1e phi1eb phi2 phi2b outa_en outa_enb
-+ vdd 0 channel
++ clampb vdd 0 channel
 xchb vinp vinn sump sumn otap otan outbp outbn vcmi phi2 phi2b phi2e phi2eb phi1 phi1b outb_en outb_enb
-+ vdd 0 channel
++ clampb vdd 0 channel
 cwsump sump 0 20f
 cwsumn sumn 0 20f
 cwotap otap 0 40f

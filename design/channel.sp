@@ -1,4 +1,4 @@
-.subckt channel vinp vinn sump sumn otap otan outp outn vcmi trk trkb trke trkeb hld hldb hlde hldeb vdd vss
+.subckt channel vinp vinn sump sumn otap otan outp outn vcmi trk trkb trke trkeb hld hldb hlde hldeb clampb vdd vss
 
 * INPUT SWITCHES
 xinputp vinp bottomp trk trkb vdd vss bootstrap_switch wsw=30u ngsw=6 wboost=26u whelp=4u   ; 41 ohm at 0.85 V, ss_cold
@@ -12,6 +12,12 @@ xsamplen topn bottomn cap_cmim w=44.6u l=44.6u
 * TOP-PLATE SWITCHES
 xtopp topp trkeb vcmi vdd sg13_lv_pmos w=40u l=0.13u ng=8   ; track lag with the 200 ohm source
 xtopn topn trkeb vcmi vdd sg13_lv_pmos w=40u l=0.13u ng=8
+
+* RESET CLAMPS
+* Under reset the held channel has never sampled, so its top plates are clamped to vcmi. The summing
+* nodes then sit at their hold common mode at release, and no charge is dumped into vcmi.
+xclampp topp clampb vcmi vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; 5 kohm, kept small for its junction
+xclampn topn clampb vcmi vdd sg13_lv_pmos w=2u l=0.13u ng=1
 
 * SUMMING-NODE SWITCHES
 xsump topp hldb sump vdd sg13_lv_pmos w=48u l=0.13u ng=8   ; 170 ohm at 0.80 V, ss_cold

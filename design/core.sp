@@ -1,5 +1,5 @@
 .subckt core vinp vinn vcmi vocm vbn vbnc vbp vbpc phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb
-+ cmfb1 cmfb1b cmfb2 cmfb2b outa_en outa_enb outb_en outb_enb
++ cmfb1 cmfb1b cmfb2 cmfb2b outa_en outa_enb outb_en outb_enb clampb
 + outap outan outbp outbn sump sumn ota_inp ota_inn vcmfb ota_cmfb vdd vss
 
 * LOOP PORTS
@@ -14,11 +14,11 @@ xcmfb otap otan vcmfb vocm vbn cmfb1 cmfb1b cmfb2 cmfb2b vdd vss cmfb
 * CHANNEL A
 * Tracks on phi1, held on phi2
 xcha vinp vinn sump sumn otap otan outap outan vcmi phi1 phi1b phi1e phi1eb phi2 phi2b outa_en outa_enb
-+ vdd vss channel
++ clampb vdd vss channel
 
 * CHANNEL B
 xchb vinp vinn sump sumn otap otan outbp outbn vcmi phi2 phi2b phi2e phi2eb phi1 phi1b outb_en outb_enb
-+ vdd vss channel
++ clampb vdd vss channel
 
 * WIRE ESTIMATES
 * Summing nodes and OTA outputs run between both channels

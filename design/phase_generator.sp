@@ -1,5 +1,5 @@
 .subckt phase_generator clk rst_n phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb hold_a hold_b
-+ cmfb1 cmfb1b cmfb2 cmfb2b outa_en outa_enb outb_en outb_enb vdd vss
++ cmfb1 cmfb1b cmfb2 cmfb2b outa_en outa_enb outb_en outb_enb clampb vdd vss
 
 * LOCAL GATES
 .subckt inverter in out vdd vss wn=0.5u wp=1.2u ngn=1 ngp=1 len=0.13u
@@ -109,10 +109,15 @@ xm2d main_2 phi2b vdd vss inverter wn=16u wp=40u ngn=8 ngp=16
 * OUTPUT SWITCH ENABLES
 * Each channel's output switch follows that channel's advanced hold phase, and both are closed
 * under reset so that the channel outputs start at the OTA output common mode at release.
-xoa early_2d rst_n outa_en vdd vss nand2 wn=1u wp=2u ; two bootstrap switches, 20 fF
-xob early_1d rst_n outb_en vdd vss nand2 wn=1u wp=2u
-xoab outa_en outa_enb vdd vss inverter wn=1u wp=2u
-xobb outb_en outb_enb vdd vss inverter wn=1u wp=2u
+* The active-low enable leads on both edges, as phi2eb does against phi2e. Otherwise the bottom-plate
+* pull-down and the assist device of the bootstrap conduct together at turn-on and bleed the OTA output.
+xoab early_2 rst vss outa_enb vdd vss nor3 wn=1u wp=6u ngp=2 ; two bootstrap switches, 20 fF
+xobb early_1 rst vss outb_enb vdd vss nor3 wn=1u wp=6u ngp=2
+xoa outa_enb outa_en vdd vss inverter wn=1u wp=2u
+xob outb_enb outb_en vdd vss inverter wn=1u wp=2u
+
+* RESET CLAMP LINE
+xclamp rst clampb vdd vss inverter wn=1u wp=2u ; four clamp gates, 10 fF
 
 * CMFB PHASES
 * The CMFB banks follow phi1 and phi2, but under reset they swap on every clk edge, because the
@@ -154,6 +159,7 @@ cw_outa_en outa_en vss 20f
 cw_outa_enb outa_enb vss 20f
 cw_outb_en outb_en vss 20f
 cw_outb_enb outb_enb vss 20f
+cw_clampb clampb vss 20f
 cw_cmfb1 cmfb1 vss 20f
 cw_cmfb1b cmfb1b vss 20f
 cw_cmfb2 cmfb2 vss 20f

@@ -3,9 +3,9 @@
 xbias iref vbn vbnc vbp vbpc vdd vss bias
 xref vocm vcmi vdd vss reference
 xphase clk rst_n phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb hold_a hold_b cmfb1 cmfb1b cmfb2 cmfb2b
-+ outa_en outa_enb outb_en outb_enb vdd vss phase_generator
++ outa_en outa_enb outb_en outb_enb clampb vdd vss phase_generator
 xcore vinp vinn vcmi vocm vbn vbnc vbp vbpc phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb
-+ cmfb1 cmfb1b cmfb2 cmfb2b outa_en outa_enb outb_en outb_enb
++ cmfb1 cmfb1b cmfb2 cmfb2b outa_en outa_enb outb_en outb_enb clampb
 + outap outan outbp outbn sump sumn sumn sump vcmfb vcmfb vdd vss core
 
 * WIRE ESTIMATES

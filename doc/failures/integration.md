@@ -23,3 +23,11 @@ In the stability bench at tt, 100 Mohm ties left the boosted gates 64 mV and the
 ## Power printed from a deck parameter
 
 The first sfdr run at tt lost its power figure because `{vdd}` is not expanded inside `.control`. The deck now averages the product of the supply's current and voltage.
+
+## Common mode lost under a long reset
+
+With rst_n held until 1.0 us, the start-up bench at tt read 11.9 mV of output common-mode error at 1.5 us (limit 10 mV), against 0.14 mV for a release at 195 ns. The divider holds phi1 under reset, so one CMFB bank was never refreshed. We first gave the CMFB its own phase lines from the phase generator, equal to phi1 and phi2 in operation and swapping on every clk edge under reset. That held the OTA output at its common mode under reset, but the error rose to 15.4 mV. The waveforms showed why. Channel A's output capacitors were still at 0 V from power-up, because A's output switch never closes under reset, and A's first hold dumped them onto the OTA output. We then closed both output switches under reset (12.8 mV). What remained was the first hold after release. Channel B holds from power-up without ever having sampled, so the summing nodes sit near 0.6 V instead of 0.96 V, and at release B's top plates dump that difference into vcmi, which pulled vocm down by 70 mV. The CMFB then recovered with the refresh time constant of about 170 ns. Refresh banks of 200 fF (refresh ratio 0.5, from 0.29) brought the late release to 4.7 mV at tt, but ss_cold still read 11.9 mV. Small PMOS clamps from each top plate to vcmi, on only under reset, remove the cause: the held channel's top plates and so the summing nodes start at their hold common mode. The late release then read 0.01 mV at tt and 4.1 mV at ss_cold.
+
+## Output switch enables in the wrong order
+
+The separate output switch enables first came from a NAND and an inverter, so the active-high enable led. The held output common mode at tt moved from 0.606 V to 0.581 V. At turn-on the bootstrap's assist device (gate on the enable) and its bottom-plate pull-down (gate on the inverted enable) conducted together for a gate delay and bled the OTA output to ground at every hold start. The inverted enable now comes from a NOR of the advanced phase and reset, one stage ahead of the enable, as phi2eb leads phi2e.
