@@ -111,10 +111,10 @@ xm2d main_2 phi2b vdd vss inverter wn=16u wp=40u ngn=8 ngp=16
 * under reset so that the channel outputs start at the OTA output common mode at release.
 * The active-low enable leads on both edges, as phi2eb does against phi2e. Otherwise the bottom-plate
 * pull-down and the assist device of the bootstrap conduct together at turn-on and bleed the OTA output.
-xoab early_2 rst vss outa_enb vdd vss nor3 wn=1u wp=6u ngp=2 ; two bootstrap switches, 20 fF
-xobb early_1 rst vss outb_enb vdd vss nor3 wn=1u wp=6u ngp=2
-xoa outa_enb outa_en vdd vss inverter wn=1u wp=2u
-xob outb_enb outb_en vdd vss inverter wn=1u wp=2u
+xoab early_2 rst vss outa_enb vdd vss nor3 wn=2u wp=16u ngp=4 ; edge as fast as phi2eb
+xobb early_1 rst vss outb_enb vdd vss nor3 wn=2u wp=16u ngp=4
+xoa outa_enb outa_en vdd vss inverter wn=2u wp=4u
+xob outb_enb outb_en vdd vss inverter wn=2u wp=4u
 
 * RESET CLAMP LINE
 xclamp rst clampb vdd vss inverter wn=1u wp=2u ; four clamp gates, 10 fF
