@@ -11,10 +11,12 @@ xref vocm vcmi vdd 0 reference
 
 * GAIN COPY
 * Inputs sit at the hold common mode. A bench-side servo holds the output common mode at vocm.
+* The servo is clamped to the rails, because below ground the sink models leak enough through
+* the gate to give a second DC solution with both outputs near 0 V.
 vid id 0 0
 bip inp 0 v = 1.3*{vdd} - 0.6 + 0.5*v(id)
 bin inn 0 v = 1.3*{vdd} - 0.6 - 0.5*v(id)
-bcm vcmfb 0 v = v(vbn) + 20*(0.5*(v(outp) + v(outn)) - v(vocm))
+bcm vcmfb 0 v = max(0, min({vdd}, v(vbn) + 20*(0.5*(v(outp) + v(outn)) - v(vocm))))
 xdut inp inn outp outn vcmfb vbn vbnc vbp vbpc vddota 0 ota
 cloadp outp 0 1p
 cloadn outn 0 1p
@@ -38,12 +40,18 @@ set num_threads=1
 dc vid -4m 4m 4u
 let vod = v(outp) - v(outn)
 let gain = abs(deriv(vod))
+let vid_pos = 1
+let vid_neg = 1
 meas dc vid_mid find v(id) when vod=0
 meas dc vid_pos find v(id) when vod=0.45
 meas dc vid_neg find v(id) when vod=-0.45
 meas dc gain_mid find gain when vod=0
 meas dc gain_pos find gain when vod=0.45
 meas dc gain_neg find gain when vod=-0.45
+if vid_pos > 0.5 | vid_neg > 0.5
+  echo "the output never reaches 0.45 V differential"
+  quit 1
+end
 let a0_mid_db = db(gain_mid)
 let a0_peak_db = db(0.5*(gain_pos + gain_neg - abs(gain_pos - gain_neg)))
 echo "a0_mid_db = $&a0_mid_db"

@@ -82,19 +82,21 @@ meas tran tran_platen find v(platen) at=0.924u
 meas tran tran_cm find v(cmfbnet) at=0.924u
 meas tran tran_outp find v(outp) at=0.924u
 meas tran tran_outn find v(outn) at=0.924u
-meas tran vod_final find vod at=1.201u
+* Each phase edge swaps the CMFB banks and leaves a differential glitch of a few ns, so every
+* read stays clear of the edges at 1.048, 1.050, 1.148, 1.150 and 1.198 us.
+meas tran vod_final find vod at=1.195u
 meas tran vod_40 find vod at=1.041u
 meas tran vod_start find vod at=1.0u
 let error_pct_40ns = 100*abs(vod_40 - vod_final)/abs(vod_final)
 let step = vod_final - vod_start
 let level10 = vod_final - 0.1*step
 let level1 = vod_final - 0.01*step
-meas tran t10 when vod=level10 cross=last
-meas tran t1 when vod=level1 cross=last
+meas tran t10 when vod=level10 cross=last from=1.0u to=1.045u
+meas tran t1 when vod=level1 cross=last from=1.0u to=1.045u
 let settle_tau_ns = 1e9*(t1 - t10)/ln(10)
 let vcmout = 0.5*(v(outp) + v(outn))
-meas tran cm_final find vcmout at=1.2u
-meas tran vocm_final find v(vocm) at=1.2u
+meas tran cm_final find vcmout at=1.195u
+meas tran vocm_final find v(vocm) at=1.195u
 let cm_error_mv = 1000*(cm_final - vocm_final)
 echo "error_pct_40ns = $&error_pct_40ns"
 echo "settle_tau_ns = $&settle_tau_ns"
