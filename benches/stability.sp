@@ -1,10 +1,12 @@
-stability: channel B held, differential and common-mode loop gain by double injection
+stability: channel B held at mid-scale and at the +0.45 V peak, differential and common-mode loop gain by double injection
 .include $ROOT/benches/bench_models.sp
+.include $ROOT/design/core.sp
+.include $ROOT/benches/hold_ties.sp
 
 * SUPPLY, REFERENCE CURRENT AND INPUT
 vdd vdd 0 dc {vdd} pwl(0 0 100n {vdd})
 xiref iref vdd iref_source
-vsig sig 0 0
+vsig sig 0 dc 0
 xbuf sig vinp vinn sensor_buffer
 
 * CLOCK AND RESET
@@ -15,24 +17,13 @@ rclock clocksrc clk 100
 vreset resetsrc 0 dc 0 pwl(0 0 155n 0 155.2n {vdd})
 rreset resetsrc rst_n 100
 
-* SAMPLE-AND-HOLD AT BLOCK LEVEL
-* The blocks are wired as in core and sample_hold, with wire estimates, so that the loop can be
-* broken between the summing nodes and the OTA inputs and between the CMFB and the sink gates.
+* CORE AND ITS NEIGHBOURS
+* As in sample_hold, except that both loops stay open at the core's loop ports
 xbias iref vbn vbnc vbp vbpc vdd 0 bias
 xref vocm vcmi vdd 0 reference
 xphase clk rst_n phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb hold_a hold_b vdd 0 phase_generator
-xota gatep gaten otap otan gatecm vbn vbnc vbp vbpc vdd 0 ota
-xcmfb otap otan vcmfb vocm vbn phi1 phi1b phi2 phi2b vdd 0 cmfb
-xcha vinp vinn sump sumn otap otan outap outan vcmi phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb
-+ vdd 0 channel
-xchb vinp vinn sump sumn otap otan outbp outbn vcmi phi2 phi2b phi2e phi2eb phi1 phi1b phi1e phi1eb
-+ vdd 0 channel
-cwsump sump 0 20f
-cwsumn sumn 0 20f
-cwotap otap 0 40f
-cwotan otan 0 40f
-cwvinp vinp 0 40f
-cwvinn vinn 0 40f
+xcore vinp vinn vcmi vocm vbn vbnc vbp vbpc phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb
++ outap outan outbp outbn sump sumn ota_inp ota_inn vcmfb ota_cmfb vdd 0 core
 cwphi1 phi1 0 50f
 cwphi1b phi1b 0 50f
 cwphi1e phi1e 0 50f
@@ -51,202 +42,284 @@ xloada outap outan 0 adc_load
 xloadb outbp outbn 0 adc_load
 
 * LOOP BREAKS
-* sumn drives the OTA's non-inverting input and sump its inverting one, as in core.
-vinjp gatep sumn dc 0 ac 0
-vinjn gaten sump dc 0 ac 0
-iinjp 0 gatep dc 0 ac 0
-iinjn 0 gaten dc 0 ac 0
-vinjcm gatecm vcmfb dc 0 ac 0
-iinjcm 0 gatecm dc 0 ac 0
-
-* DC TIES
-* Bench-only paths for the nodes that only capacitors define. They are open (1e15 ohm) in the
-* transient, with the tie sources set from it afterwards so that the operating point lands on the
-* transient's voltages. Gate and junction leakage would move a node held through 1 Tohm by volts,
-* so the hold loops get 10 Mohm resistor pairs, which also keep them closed at DC, and the boosted
-* gates 1 Mohm. Both are far above the capacitors' impedance at 100 kHz.
-rfeedp xchb.bottomp xchb.topp 1e15 noisy=0
-rfeedn xchb.bottomn xchb.topn 1e15 noisy=0
-rtiep xchb.topp tiep 1e15 noisy=0
-rtien xchb.topn tien 1e15 noisy=0
-vtiep tiep 0 dc 0
-vtien tien 0 dc 0
-rsensep otap vcmfb 1e15 noisy=0
-rsensen otan vcmfb 1e15 noisy=0
-rtiecm vcmfb tiecm 1e15 noisy=0
-vtiecm tiecm 0 dc 0
-rtie1 xchb.xflipp.top tie1 1e15 noisy=0
-rtie2 xchb.xflipn.top tie2 1e15 noisy=0
-rtie3 xchb.xoutputp.top tie3 1e15 noisy=0
-rtie4 xchb.xoutputn.top tie4 1e15 noisy=0
-rtie5 xcha.xinputp.top tie5 1e15 noisy=0
-rtie6 xcha.xinputn.top tie6 1e15 noisy=0
-rtie7 outap tie7 1e15 noisy=0
-rtie8 outan tie8 1e15 noisy=0
-vtie1 tie1 0 dc 0
-vtie2 tie2 0 dc 0
-vtie3 tie3 0 dc 0
-vtie4 tie4 0 dc 0
-vtie5 tie5 0 dc 0
-vtie6 tie6 0 dc 0
-vtie7 tie7 0 dc 0
-vtie8 tie8 0 dc 0
+* sumn drives the OTA's non-inverting input and sump its inverting one, as in sample_hold
+vinjp ota_inp sumn dc 0 ac 0
+vinjn ota_inn sump dc 0 ac 0
+iinjp 0 ota_inp dc 0 ac 0
+iinjn 0 ota_inn dc 0 ac 0
+vinjcm ota_cmfb vcmfb dc 0 ac 0
+iinjcm 0 ota_cmfb dc 0 ac 0
 
 .control
-save all
-tran 0.1n 1045n 0 0.2n uic
-set tranplot = $curplot
+set failed = 0
+set case = 0
+foreach level 0 0.45
 
-* TRANSIENT STATE IN B'S HOLD
-let last = length(time) - 1
-let held_topp = v(xchb.topp)[last]
-let held_topn = v(xchb.topn)[last]
-let held_bottomp = v(xchb.bottomp)[last]
-let held_bottomn = v(xchb.bottomn)[last]
-let held_otap = v(otap)[last]
-let held_otan = v(otan)[last]
-let held_cm = v(vcmfb)[last]
-let held1 = v(xchb.xflipp.top)[last]
-let held2 = v(xchb.xflipn.top)[last]
-let held3 = v(xchb.xoutputp.top)[last]
-let held4 = v(xchb.xoutputn.top)[last]
-let held5 = v(xcha.xinputp.top)[last]
-let held6 = v(xcha.xinputn.top)[last]
-let held7 = v(outap)[last]
-let held8 = v(outan)[last]
+  * OPEN TIES AND QUIET INJECTION
+  alter @vsig[dc] = $level
+  alter vtiep = 0
+  alter vtien = 0
+  alter vtiecm = 0
+  alter vtie1 = 0
+  alter vtie2 = 0
+  alter vtie3 = 0
+  alter vtie4 = 0
+  alter vtie5 = 0
+  alter vtie6 = 0
+  alter vtie7 = 0
+  alter vtie8 = 0
+  alter rfeedp resistance = 1e15
+  alter rfeedn resistance = 1e15
+  alter rtiep resistance = 1e15
+  alter rtien resistance = 1e15
+  alter rsensep resistance = 1e15
+  alter rsensen resistance = 1e15
+  alter rtiecm resistance = 1e15
+  alter rtie1 resistance = 1e15
+  alter rtie2 resistance = 1e15
+  alter rtie3 resistance = 1e15
+  alter rtie4 resistance = 1e15
+  alter rtie5 resistance = 1e15
+  alter rtie6 resistance = 1e15
+  alter rtie7 resistance = 1e15
+  alter rtie8 resistance = 1e15
+  alter @vinjp[acmag] = 0
+  alter @vinjn[acmag] = 0
+  alter @iinjp[acmag] = 0
+  alter @iinjn[acmag] = 0
+  alter @vinjcm[acmag] = 0
+  alter @iinjcm[acmag] = 0
 
-* OPERATING POINT AT THE SAME INSTANT
-let tiep = 2 * held_topp - held_bottomp
-let tien = 2 * held_topn - held_bottomn
-let tiecm = 3 * held_cm - held_otap - held_otan
-alter vtiep = $&tiep
-alter vtien = $&tien
-alter vtiecm = $&tiecm
-alter vtie1 = $&held1
-alter vtie2 = $&held2
-alter vtie3 = $&held3
-alter vtie4 = $&held4
-alter vtie5 = $&held5
-alter vtie6 = $&held6
-alter vtie7 = $&held7
-alter vtie8 = $&held8
-alter rfeedp resistance = 10meg
-alter rfeedn resistance = 10meg
-alter rtiep resistance = 10meg
-alter rtien resistance = 10meg
-alter rsensep resistance = 10meg
-alter rsensen resistance = 10meg
-alter rtiecm resistance = 10meg
-alter rtie1 resistance = 1meg
-alter rtie2 resistance = 1meg
-alter rtie3 resistance = 1meg
-alter rtie4 resistance = 1meg
-alter rtie5 resistance = 1meg
-alter rtie6 resistance = 1meg
-alter rtie7 resistance = 100meg
-alter rtie8 resistance = 100meg
-op
+  * TRANSIENT
+  save all
+  tran 0.1n 1045n 0 0.2n uic
+  set tranplot = $curplot
 
-* LEAKAGE CORRECTION
-* Leakage through the ties shifts the tied nodes; one correction of the tie sources by the
-* shift found removes most of it.
-let fixp = {$tranplot}.tiep - 2 * (v(xchb.topp) - {$tranplot}.held_topp)
-let fixn = {$tranplot}.tien - 2 * (v(xchb.topn) - {$tranplot}.held_topn)
-let fixcm = {$tranplot}.tiecm - 3 * (v(vcmfb) - {$tranplot}.held_cm)
-alter vtiep = $&fixp
-alter vtien = $&fixn
-alter vtiecm = $&fixcm
-let fix1 = 2 * {$tranplot}.held1 - v(xchb.xflipp.top)
-alter vtie1 = $&fix1
-let fix2 = 2 * {$tranplot}.held2 - v(xchb.xflipn.top)
-alter vtie2 = $&fix2
-let fix3 = 2 * {$tranplot}.held3 - v(xchb.xoutputp.top)
-alter vtie3 = $&fix3
-let fix4 = 2 * {$tranplot}.held4 - v(xchb.xoutputn.top)
-alter vtie4 = $&fix4
-let fix5 = 2 * {$tranplot}.held5 - v(xcha.xinputp.top)
-alter vtie5 = $&fix5
-let fix6 = 2 * {$tranplot}.held6 - v(xcha.xinputn.top)
-alter vtie6 = $&fix6
-let fix7 = 2 * {$tranplot}.held7 - v(outap)
-alter vtie7 = $&fix7
-let fix8 = 2 * {$tranplot}.held8 - v(outan)
-alter vtie8 = $&fix8
-op
-set opplot = $curplot
-let mismatch = vector(15)
-let mismatch[0] = abs(v(xchb.topp) - {$tranplot}.held_topp)
-let mismatch[1] = abs(v(xchb.topn) - {$tranplot}.held_topn)
-let mismatch[2] = abs(v(otap) - {$tranplot}.held_otap)
-let mismatch[3] = abs(v(otan) - {$tranplot}.held_otan)
-let mismatch[4] = abs(v(vcmfb) - {$tranplot}.held_cm)
-let mismatch[5] = abs(v(xchb.xflipp.top) - {$tranplot}.held1)
-let mismatch[6] = abs(v(xchb.xflipn.top) - {$tranplot}.held2)
-let mismatch[7] = abs(v(xchb.xoutputp.top) - {$tranplot}.held3)
-let mismatch[8] = abs(v(xchb.xoutputn.top) - {$tranplot}.held4)
-let mismatch[9] = abs(v(xcha.xinputp.top) - {$tranplot}.held5)
-let mismatch[10] = abs(v(xcha.xinputn.top) - {$tranplot}.held6)
-let mismatch[11] = abs(v(outap) - {$tranplot}.held7)
-let mismatch[12] = abs(v(outan) - {$tranplot}.held8)
-let mismatch[13] = abs(v(xchb.bottomp) - {$tranplot}.held_bottomp)
-let mismatch[14] = abs(v(xchb.bottomn) - {$tranplot}.held_bottomn)
-let op_mismatch_mv = 1000 * vecmax(mismatch)
+  * STALE TIES
+  * A tied name that no longer reaches a core net makes a new node that only its tie touches.
+  * Such a node stays at 0 V in the transient, where the ties are open.
+  foreach node xcore.xchb.topp xcore.xchb.topn xcore.xchb.bottomp xcore.xchb.bottomn xcore.otap xcore.otan vcmfb xcore.xchb.xflipp.top xcore.xchb.xflipn.top xcore.xchb.xoutputp.top xcore.xchb.xoutputn.top xcore.xcha.xinputp.top xcore.xcha.xinputn.top outap outan
+    let swing = 0
+    let swing = vecmax(abs(v($node)))
+    if swing < 0.01
+      echo "tie on $node reaches no other connection"
+      set failed = 1
+    end
+  end
 
-* DIFFERENTIAL LOOP
-* Voltage injection gives Tv = -vy/vx, current injection Ti = iy/ix, and the loop gain
-* T = (Tv Ti - 1)/(Tv + Ti + 2).
-alter @vinjp[acmag] = 0.5
-alter @vinjn[acmag] = 0.5
-alter @vinjn[acphase] = 180
-ac dec 20 100k 20g
-set dmplot = $curplot
-let tv = -(v(sumn) - v(sump)) / (v(gatep) - v(gaten))
-alter @vinjp[acmag] = 0
-alter @vinjn[acmag] = 0
-alter @iinjp[acmag] = 0.5
-alter @iinjn[acmag] = 0.5
-alter @iinjn[acphase] = 180
-ac dec 20 100k 20g
-let iy = 0.5 * (i(vinjp) - i(vinjn))
-let ti = iy / (0.5 - iy)
-let tdm = ({$dmplot}.tv * ti - 1) / ({$dmplot}.tv + ti + 2)
-let tdm_db = db(tdm)
-let tdm_phase = 180 / pi * cph(tdm)
-meas ac dm_lowf_db find tdm_db at=100k
-meas ac dm_crossover when tdm_db=0 fall=1
-meas ac dm_phase find tdm_phase at=dm_crossover
-let phase_margin_deg = 180 + dm_phase
-let dm_crossover_mhz = dm_crossover / 1e6
-set dmresult = $curplot
-alter @iinjp[acmag] = 0
-alter @iinjn[acmag] = 0
+  * TRANSIENT STATE IN B'S HOLD
+  let last = length(time) - 1
+  let held_topp = v(xcore.xchb.topp)[last]
+  let held_topn = v(xcore.xchb.topn)[last]
+  let held_bottomp = v(xcore.xchb.bottomp)[last]
+  let held_bottomn = v(xcore.xchb.bottomn)[last]
+  let held_otap = v(xcore.otap)[last]
+  let held_otan = v(xcore.otan)[last]
+  let held_cm = v(vcmfb)[last]
+  let held1 = v(xcore.xchb.xflipp.top)[last]
+  let held2 = v(xcore.xchb.xflipn.top)[last]
+  let held3 = v(xcore.xchb.xoutputp.top)[last]
+  let held4 = v(xcore.xchb.xoutputn.top)[last]
+  let held5 = v(xcore.xcha.xinputp.top)[last]
+  let held6 = v(xcore.xcha.xinputn.top)[last]
+  let held7 = v(outap)[last]
+  let held8 = v(outan)[last]
+  let held_output = v(outbp)[last] - v(outbn)[last]
+  echo "channel B holds $&held_output V at input level $level"
 
-* COMMON-MODE LOOP
-alter @vinjcm[acmag] = 1
-ac dec 20 100k 20g
-set cmplot = $curplot
-let tv = -v(vcmfb) / v(gatecm)
-alter @vinjcm[acmag] = 0
-alter @iinjcm[acmag] = 1
-ac dec 20 100k 20g
-let iy = i(vinjcm)
-let ti = iy / (1 - iy)
-let tcm = ({$cmplot}.tv * ti - 1) / ({$cmplot}.tv + ti + 2)
-let tcm_db = db(tcm)
-let tcm_phase = 180 / pi * cph(tcm)
-meas ac cm_lowf_db find tcm_db at=100k
-meas ac cm_crossover when tcm_db=0 fall=1
-meas ac cm_phase find tcm_phase at=cm_crossover
-let cmfb_margin_deg = 180 + cm_phase
-let cm_crossover_mhz = cm_crossover / 1e6
+  * OPERATING POINT AT THE SAME INSTANT
+  let tiep = 2 * held_topp - held_bottomp
+  let tien = 2 * held_topn - held_bottomn
+  let tiecm = 3 * held_cm - held_otap - held_otan
+  alter vtiep = $&tiep
+  alter vtien = $&tien
+  alter vtiecm = $&tiecm
+  alter vtie1 = $&held1
+  alter vtie2 = $&held2
+  alter vtie3 = $&held3
+  alter vtie4 = $&held4
+  alter vtie5 = $&held5
+  alter vtie6 = $&held6
+  alter vtie7 = $&held7
+  alter vtie8 = $&held8
+  alter rfeedp resistance = 10meg
+  alter rfeedn resistance = 10meg
+  alter rtiep resistance = 10meg
+  alter rtien resistance = 10meg
+  alter rsensep resistance = 10meg
+  alter rsensen resistance = 10meg
+  alter rtiecm resistance = 10meg
+  alter rtie1 resistance = 1meg
+  alter rtie2 resistance = 1meg
+  alter rtie3 resistance = 1meg
+  alter rtie4 resistance = 1meg
+  alter rtie5 resistance = 1meg
+  alter rtie6 resistance = 1meg
+  alter rtie7 resistance = 100meg
+  alter rtie8 resistance = 100meg
+  op
 
-* A margin is printed only when the operating point matches the transient within 5 mV
-let op_mismatch_mv = {$opplot}.op_mismatch_mv
-let dm_lowf_db = {$dmresult}.dm_lowf_db
-let dm_crossover_mhz = {$dmresult}.dm_crossover_mhz
-let phase_margin_deg = {$dmresult}.phase_margin_deg
-print op_mismatch_mv dm_lowf_db dm_crossover_mhz cm_lowf_db cm_crossover_mhz
+  * LEAKAGE CORRECTION
+  * Leakage through the ties shifts the tied nodes. One correction of the tie sources by the
+  * shift found removes most of it.
+  let fixp = {$tranplot}.tiep - 2 * (v(xcore.xchb.topp) - {$tranplot}.held_topp)
+  let fixn = {$tranplot}.tien - 2 * (v(xcore.xchb.topn) - {$tranplot}.held_topn)
+  let fixcm = {$tranplot}.tiecm - 3 * (v(vcmfb) - {$tranplot}.held_cm)
+  alter vtiep = $&fixp
+  alter vtien = $&fixn
+  alter vtiecm = $&fixcm
+  let fix1 = 2 * {$tranplot}.held1 - v(xcore.xchb.xflipp.top)
+  alter vtie1 = $&fix1
+  let fix2 = 2 * {$tranplot}.held2 - v(xcore.xchb.xflipn.top)
+  alter vtie2 = $&fix2
+  let fix3 = 2 * {$tranplot}.held3 - v(xcore.xchb.xoutputp.top)
+  alter vtie3 = $&fix3
+  let fix4 = 2 * {$tranplot}.held4 - v(xcore.xchb.xoutputn.top)
+  alter vtie4 = $&fix4
+  let fix5 = 2 * {$tranplot}.held5 - v(xcore.xcha.xinputp.top)
+  alter vtie5 = $&fix5
+  let fix6 = 2 * {$tranplot}.held6 - v(xcore.xcha.xinputn.top)
+  alter vtie6 = $&fix6
+  let fix7 = 2 * {$tranplot}.held7 - v(outap)
+  alter vtie7 = $&fix7
+  let fix8 = 2 * {$tranplot}.held8 - v(outan)
+  alter vtie8 = $&fix8
+  op
+  let mismatch = vector(15)
+  let mismatch[0] = abs(v(xcore.xchb.topp) - {$tranplot}.held_topp)
+  let mismatch[1] = abs(v(xcore.xchb.topn) - {$tranplot}.held_topn)
+  let mismatch[2] = abs(v(xcore.otap) - {$tranplot}.held_otap)
+  let mismatch[3] = abs(v(xcore.otan) - {$tranplot}.held_otan)
+  let mismatch[4] = abs(v(vcmfb) - {$tranplot}.held_cm)
+  let mismatch[5] = abs(v(xcore.xchb.xflipp.top) - {$tranplot}.held1)
+  let mismatch[6] = abs(v(xcore.xchb.xflipn.top) - {$tranplot}.held2)
+  let mismatch[7] = abs(v(xcore.xchb.xoutputp.top) - {$tranplot}.held3)
+  let mismatch[8] = abs(v(xcore.xchb.xoutputn.top) - {$tranplot}.held4)
+  let mismatch[9] = abs(v(xcore.xcha.xinputp.top) - {$tranplot}.held5)
+  let mismatch[10] = abs(v(xcore.xcha.xinputn.top) - {$tranplot}.held6)
+  let mismatch[11] = abs(v(outap) - {$tranplot}.held7)
+  let mismatch[12] = abs(v(outan) - {$tranplot}.held8)
+  let mismatch[13] = abs(v(xcore.xchb.bottomp) - {$tranplot}.held_bottomp)
+  let mismatch[14] = abs(v(xcore.xchb.bottomn) - {$tranplot}.held_bottomn)
+  let op_mismatch_mv = 1000 * vecmax(mismatch)
+  set mismatch_mv = $&op_mismatch_mv
+
+  * DIFFERENTIAL LOOP
+  * Voltage injection gives Tv = -vy/vx, current injection Ti = iy/ix, and the loop gain
+  * T = (Tv Ti - 1)/(Tv + Ti + 2).
+  alter @vinjp[acmag] = 0.5
+  alter @vinjn[acmag] = 0.5
+  alter @vinjn[acphase] = 180
+  ac dec 20 100k 20g
+  set dmplot = $curplot
+  let tv = -(v(sumn) - v(sump)) / (v(ota_inp) - v(ota_inn))
+  alter @vinjp[acmag] = 0
+  alter @vinjn[acmag] = 0
+  alter @iinjp[acmag] = 0.5
+  alter @iinjn[acmag] = 0.5
+  alter @iinjn[acphase] = 180
+  ac dec 20 100k 20g
+  let iy = 0.5 * (i(vinjp) - i(vinjn))
+  let ti = iy / (0.5 - iy)
+  let tdm = ({$dmplot}.tv * ti - 1) / ({$dmplot}.tv + ti + 2)
+  let tdm_db = db(tdm)
+  let tdm_phase = 180 / pi * cph(tdm)
+  let dm_lowf_db = -1000
+  let dm_crossover = -1
+  let dm_phase = -1000
+  meas ac dm_lowf_db find tdm_db at=100k
+  meas ac dm_crossover when tdm_db=0 fall=1
+  meas ac dm_phase find tdm_phase at=dm_crossover
+  if dm_crossover < 0
+    echo "no differential crossover found"
+    set failed = 1
+  end
+  let margin = 180 + dm_phase
+  set pm = $&margin
+  let value = dm_lowf_db
+  set dm_lowf = $&value
+  let value = dm_crossover / 1e6
+  set dm_mhz = $&value
+  alter @iinjp[acmag] = 0
+  alter @iinjn[acmag] = 0
+
+  * COMMON-MODE LOOP
+  alter @vinjcm[acmag] = 1
+  ac dec 20 100k 20g
+  set cmplot = $curplot
+  let tv = -v(vcmfb) / v(ota_cmfb)
+  alter @vinjcm[acmag] = 0
+  alter @iinjcm[acmag] = 1
+  ac dec 20 100k 20g
+  let iy = i(vinjcm)
+  let ti = iy / (1 - iy)
+  let tcm = ({$cmplot}.tv * ti - 1) / ({$cmplot}.tv + ti + 2)
+  let tcm_db = db(tcm)
+  let tcm_phase = 180 / pi * cph(tcm)
+  let cm_lowf_db = -1000
+  let cm_crossover = -1
+  let cm_phase = -1000
+  meas ac cm_lowf_db find tcm_db at=100k
+  meas ac cm_crossover when tcm_db=0 fall=1
+  meas ac cm_phase find tcm_phase at=cm_crossover
+  if cm_crossover < 0
+    echo "no common-mode crossover found"
+    set failed = 1
+  end
+  let margin = 180 + cm_phase
+  set cmm = $&margin
+  let value = cm_lowf_db
+  set cm_lowf = $&value
+  let value = cm_crossover / 1e6
+  set cm_mhz = $&value
+  alter @iinjcm[acmag] = 0
+
+  * RESULTS OF THIS CASE
+  if $case = 0
+    set pm_mid = $pm
+    set cmm_mid = $cmm
+    set mismatch_mid = $mismatch_mv
+    echo "dm_lowf_mid_db = $dm_lowf"
+    echo "dm_crossover_mid_mhz = $dm_mhz"
+    echo "cm_lowf_mid_db = $cm_lowf"
+    echo "cm_crossover_mid_mhz = $cm_mhz"
+  else
+    set pm_peak = $pm
+    set cmm_peak = $cmm
+    set mismatch_peak = $mismatch_mv
+    echo "dm_lowf_peak_db = $dm_lowf"
+    echo "dm_crossover_peak_mhz = $dm_mhz"
+    echo "cm_lowf_peak_db = $cm_lowf"
+    echo "cm_crossover_peak_mhz = $cm_mhz"
+  end
+  set case = 1
+  destroy $tranplot
+end
+
+* WORSE OF THE TWO CASES
+* A margin is printed only when both operating points match their transients within 5 mV
+* and every tie reaches its net.
+let a = $mismatch_mid
+let b = $mismatch_peak
+let op_mismatch_mv = 0.5 * (a + b + abs(a - b))
+echo "op_mismatch_mid_mv = $mismatch_mid"
+echo "op_mismatch_peak_mv = $mismatch_peak"
+print op_mismatch_mv
+if $failed = 1
+  echo "stability deck failed"
+  quit 1
+end
 if op_mismatch_mv < 5
+  echo "phase_margin_mid_deg = $pm_mid"
+  echo "phase_margin_peak_deg = $pm_peak"
+  echo "cmfb_margin_mid_deg = $cmm_mid"
+  echo "cmfb_margin_peak_deg = $cmm_peak"
+  let a = $pm_mid
+  let b = $pm_peak
+  let phase_margin_deg = 0.5 * (a + b - abs(a - b))
+  let a = $cmm_mid
+  let b = $cmm_peak
+  let cmfb_margin_deg = 0.5 * (a + b - abs(a - b))
   print phase_margin_deg cmfb_margin_deg
 else
   echo "operating point differs from the transient by more than 5 mV"
