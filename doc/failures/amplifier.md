@@ -26,7 +26,7 @@ The settling bench at ss_hot read 0.043% at 15 ns, 0.030% at 40 ns and 0.0086% a
 
 We raised the vbp branch to 70 uA and the vbpc branch to 40 uA with the diodes and replicas scaled to keep their densities. That alone brought ss_hot to 0.0055% at 40 ns, but ss_cold rose to 0.0104%, with a hump that peaked near 30 ns. A probe run showed vbn, vbnc and vcmfb still moving at 30 ns, and vbn (21 ns recovery, now loaded by the larger pull-downs) pulling the PMOS lines through their pull-down mirrors.
 
-The pull-downs and the start branch now mirror a quiet reference node (vref) that only the iref diode drives. vbn drives only the tail and gets its own cascoded diode at 60 uA, fed by a PMOS mirror of vref, and the vbnc diode runs at 40 uA. Every bias line now recovers in 8 ns or less at every corner (vbp 5 ns to 8 ns, vbpc 5 ns to 7 ns, vbn 3 ns to 4 ns, vbnc 2 ns to 8 ns). The settling error at 40 ns is now between 0.0042% (ff_cold) and 0.0075% (ss_hot), and what is left is a hump near 25 ns that decays with about 10 ns.
+The pull-downs and the start branch now mirror a quiet reference node (vref) that only the iref diode drives. vbn drives only the tail and gets its own cascoded diode at 60 uA, fed by a PMOS mirror of vref, and the vbnc diode runs at 40 uA. Every bias line now recovers in 10 ns or less at the four corners (the same AC run gives vbp 5.5 ns to 9.7 ns, vbpc 5.3 ns to 6.6 ns, vbn 2.5 ns to 3.7 ns and vbnc 2.2 ns to 7.1 ns). The settling error at 40 ns is now between 0.0042% (ff_cold) and 0.0075% (ss_hot), and what is left is a hump near 25 ns that decays with about 10 ns.
 
 Two faults came up on the way:
 
@@ -45,4 +45,4 @@ After the bias change ota_gain stopped at tt and ff_cold, because its DC sweep n
 
 ## Slew current lost to the tail's output conductance
 
-The slew copy in ota_gain gives 148 uA at tt and 96 uA at ff_cold, against 202 uA and 169 uA before the bias change and 190 uA in the plan. The tail is mirrored at about 0.2 V of Vds but runs at 0.5 V to 0.7 V in hold at 1.2 V and 1.32 V, where it carries 570 uA to 640 uA instead of 420 uA. The sg13_lv NMOS gains 24% to 35% of current over that Vds change even at L = 3 um, so a longer tail does not help. Once the tail carries more than one PMOS source, the conducting input device starves its folding node and the other input device takes part of the tail, which is what the slew copy sees. The bias change raised the tail by a few percent and the sources now carry about 5% less at high Vsd, which took the rest. The same excess makes the folding branches carry less than the sinks at vbn, so the output common mode in ota_loop sits 20 mV below vocm at tt and 12 mV below at ss_hot. The settling row is met at every corner. This is not resolved.
+The slew copy in ota_gain gives 148 uA at tt and 96 uA at ff_cold, against 202 uA and 169 uA before the bias change and 190 uA in the plan. The tail is mirrored at about 0.2 V of Vds but runs at 0.5 V to 0.7 V in hold at 1.2 V and 1.32 V, where it carries 570 uA to 640 uA instead of 420 uA. The sg13_lv NMOS gains 24% to 35% of current over that Vds change even at L = 3 um, so a longer tail does not help. Once the tail carries more than one PMOS source, the conducting input device starves its folding node and the other input device takes part of the tail, which is what the slew copy sees. The bias change raised the tail by a few percent and the sources now carry about 5% less at high Vsd, which took the rest. The same excess makes the folding branches carry less than the sinks at vbn, so the output common mode in ota_loop sits below vocm by 20 mV at tt, 12 mV at ss_hot, 7 mV at ss_cold and 30 mV at ff_cold. The earlier bias gave 9 mV at tt and 15 mV at ff_cold on the same bench. The settling and SFDR rows are met at every corner with this offset included. It is not resolved. A PMOS source current that follows the tail's real current, or a few percent more source current, would bring the common mode back.
