@@ -62,8 +62,15 @@ xkilla clk arm_a kill_a_n vdd vss nand2 wn=6u wp=4u ngn=3 ngp=2 ; two-stack, ran
 xkillb clk arm_b kill_b_n vdd vss nand2 wn=6u wp=4u ngn=3 ngp=2
 xkilla1 kill_a_n kill_a1 vdd vss inverter wn=0.5u wp=1.2u len=0.26u ; long for advance delay
 xkillb1 kill_b_n kill_b1 vdd vss inverter wn=0.5u wp=1.2u len=0.26u
-xkilla2 kill_a1 kill_a2 vdd vss inverter wn=0.5u wp=1.2u len=0.26u
-xkillb2 kill_b1 kill_b2 vdd vss inverter wn=0.5u wp=1.2u len=0.26u
+* The loop-opening phases trail the sampling edge by 3 ns to 5 ns. The output switches open on
+* that edge, and their kick must be taken up by the closed hold loop before the summing nodes
+* are released to the other channel.
+xkillar kill_a1 kill_a1d vss rppd w=0.5u l=115u b=0 ; loop opening delay, 60 kohm
+xkillbr kill_b1 kill_b1d vss rppd w=0.5u l=115u b=0
+xkillac kill_a1d vss cap_cmim w=6.3u l=6.3u ; loop opening delay, 60 fF
+xkillbc kill_b1d vss cap_cmim w=6.3u l=6.3u
+xkilla2 kill_a1d kill_a2 vdd vss inverter wn=0.5u wp=1.2u len=0.26u
+xkillb2 kill_b1d kill_b2 vdd vss inverter wn=0.5u wp=1.2u len=0.26u
 xkilla3 kill_a2 kill_a vdd vss inverter wn=1u wp=2u ; drives latch NMOS
 xkillb3 kill_b2 kill_b vdd vss inverter wn=1u wp=2u
 
