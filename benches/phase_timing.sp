@@ -57,11 +57,19 @@ meas tran te2_fall when v(phi2e)=v(vhalf) fall=1 td=300n
 meas tran t2_fall when v(phi2)=v(vhalf) fall=1 td=300n
 meas tran t1_rise when v(phi1)=v(vhalf) rise=1 td=300n
 let advance_ns = min(t1_fall - te1_fall, t2_fall - te2_fall)*1e9
-let gap_a = (t2_rise - t1_fall)*1e9
-let gap_b = (t1_rise - t2_fall)*1e9
-let gap_min_ns = min(gap_a, gap_b)
-let gap_max_ns = max(gap_a, gap_b)
-print advance_ns gap_min_ns gap_max_ns
+
+* The active-low lines have their gap from one line rising to the other falling
+meas tran t1b_rise when v(phi1b)=v(vhalf) rise=1 td=250n
+meas tran t2b_fall when v(phi2b)=v(vhalf) fall=1 td=250n
+meas tran t2b_rise when v(phi2b)=v(vhalf) rise=1 td=300n
+meas tran t1b_fall when v(phi1b)=v(vhalf) fall=1 td=300n
+let gap_main_a_ns = (t2_rise - t1_fall)*1e9
+let gap_main_b_ns = (t1_rise - t2_fall)*1e9
+let gap_low_a_ns = (t2b_fall - t1b_rise)*1e9
+let gap_low_b_ns = (t1b_fall - t2b_rise)*1e9
+let gap_min_ns = min(min(gap_main_a_ns, gap_main_b_ns), min(gap_low_a_ns, gap_low_b_ns))
+let gap_max_ns = max(max(gap_main_a_ns, gap_main_b_ns), max(gap_low_a_ns, gap_low_b_ns))
+print advance_ns gap_main_a_ns gap_main_b_ns gap_low_a_ns gap_low_b_ns gap_min_ns gap_max_ns
 
 * EDGE RATES
 let vlow = 0.1*vdd

@@ -75,16 +75,18 @@ xkilla3 kill_a2 kill_a vdd vss inverter wn=1u wp=2u ; drives latch NMOS
 xkillb3 kill_b2 kill_b vdd vss inverter wn=1u wp=2u
 
 * PHASE LATCH
-* Master of the divider. Each main phase is held off by the other driven phase line, which
-* sets the non-overlap gap from the real line edge. Half of the gap is an rppd and MIM delay,
-* because gate delays alone spread by more than the factor of two between ss_cold and ff_cold
-* that the gap window allows.
+* Master of the divider. Each main phase is held off by the other phase's predriver output through
+* an rppd and NMOS-gate delay. The delay is most of the gap, because gate delays spread by more than
+* the factor of two between ss_cold and ff_cold that the gap window allows. An NMOS gate takes
+* little charge below its threshold, which is highest at the slow corners, so this delay spreads
+* less than an rppd and MIM one. Taking it from the predriver rather than the line leaves two
+* driver stages out of the gap.
 xph1 kill_a vss phi2_fb state_1 vdd vss nor3 wn=1u wp=9u ngp=4 ; wide for the series stack
 xph2 kill_b rst phi1_fb state_2 vdd vss nor3 wn=1u wp=9u ngp=4
-xfb1r phi1b phi1_rc vss rppd w=0.5u l=18u b=0 ; gap delay, 10 kohm
-xfb2r phi2b phi2_rc vss rppd w=0.5u l=18u b=0
-xfb1c phi1_rc vss cap_cmim w=4u l=4u ; gap delay, 24 fF
-xfb2c phi2_rc vss cap_cmim w=4u l=4u
+xfb1r main_1n phi1_rc vss rppd w=0.5u l=22u b=0 ; gap delay, 12 kohm
+xfb2r main_2n phi2_rc vss rppd w=0.5u l=22u b=0
+xfb1c vss phi1_rc vss vss sg13_lv_nmos w=2u l=1.6u ng=1 ; gap delay, gate as capacitor
+xfb2c vss phi2_rc vss vss sg13_lv_nmos w=2u l=1.6u ng=1
 xfb1 phi1_rc phi1_fb vdd vss inverter wn=1u wp=2.5u ; switches near vdd/2
 xfb2 phi2_rc phi2_fb vdd vss inverter wn=1u wp=2.5u
 
