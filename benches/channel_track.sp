@@ -34,7 +34,7 @@ vsine sig levels sin(0 0.45 4.84375meg 600n)
 xbuffer sig vinp vinn sensor_buffer
 
 * CHANNEL
-xchannel vinp vinn sump sumn otap otan outp outn vcmi trk trkb trke trkeb hld hldb hlde hldeb vdd 0 channel
+xchannel vinp vinn sump sumn otap otan outp outn vcmi trk trkb trke trkeb hld hldb hlde hldeb vdd vdd 0 channel
 xload outp outn 0 adc_load
 
 * OTA STAND-IN

@@ -60,6 +60,8 @@ rtie3 xcore.xchb.xoutputp.top tie3 1e15 noisy=0
 rtie4 xcore.xchb.xoutputn.top tie4 1e15 noisy=0
 rtie5 xcore.xcha.xinputp.top tie5 1e15 noisy=0
 rtie6 xcore.xcha.xinputn.top tie6 1e15 noisy=0
+rtie9 xcore.xchb.xsumming.top tie9 1e15 noisy=0
+rtie10 xcore.xcha.xtop.top tie10 1e15 noisy=0
 rtie7 outap tie7 1e15 noisy=0
 rtie8 outan tie8 1e15 noisy=0
 vtie1 tie1 0 dc 0
@@ -68,5 +70,7 @@ vtie3 tie3 0 dc 0
 vtie4 tie4 0 dc 0
 vtie5 tie5 0 dc 0
 vtie6 tie6 0 dc 0
+vtie9 tie9 0 dc 0
+vtie10 tie10 0 dc 0
 vtie7 tie7 0 dc 0
 vtie8 tie8 0 dc 0

@@ -41,6 +41,8 @@ foreach level 0 0.45
   alter vtie4 = 0
   alter vtie5 = 0
   alter vtie6 = 0
+  alter vtie9 = 0
+  alter vtie10 = 0
   alter vtie7 = 0
   alter vtie8 = 0
   alter rfeedp resistance = 1e15
@@ -56,6 +58,8 @@ foreach level 0 0.45
   alter rtie4 resistance = 1e15
   alter rtie5 resistance = 1e15
   alter rtie6 resistance = 1e15
+  alter rtie9 resistance = 1e15
+  alter rtie10 resistance = 1e15
   alter rtie7 resistance = 1e15
   alter rtie8 resistance = 1e15
   alter rstate1 resistance = 1e15
@@ -75,7 +79,7 @@ foreach level 0 0.45
   * STALE TIES
   * A tied name that no longer reaches a core net makes a new node that only its tie touches.
   * Such a node stays at 0 V in the transient, where the ties are open.
-  foreach node xcore.xchb.topp xcore.xchb.topn xcore.xchb.bottomp xcore.xchb.bottomn xcore.otap xcore.otan vcmfb xcore.xchb.xflipp.top xcore.xchb.xflipn.top xcore.xchb.xoutputp.top xcore.xchb.xoutputn.top xcore.xcha.xinputp.top xcore.xcha.xinputn.top outap outan
+  foreach node xcore.xchb.topp xcore.xchb.topn xcore.xchb.bottomp xcore.xchb.bottomn xcore.otap xcore.otan vcmfb xcore.xchb.xflipp.top xcore.xchb.xflipn.top xcore.xchb.xoutputp.top xcore.xchb.xoutputn.top xcore.xcha.xinputp.top xcore.xcha.xinputn.top xcore.xchb.xsumming.top xcore.xcha.xtop.top outap outan
     let swing = 0
     let swing = vecmax(abs(v($node)))
     if swing < 0.01
@@ -99,6 +103,8 @@ foreach level 0 0.45
   let held4 = v(xcore.xchb.xoutputn.top)[last]
   let held5 = v(xcore.xcha.xinputp.top)[last]
   let held6 = v(xcore.xcha.xinputn.top)[last]
+  let held9 = v(xcore.xchb.xsumming.top)[last]
+  let held10 = v(xcore.xcha.xtop.top)[last]
   let held7 = v(outap)[last]
   let held8 = v(outan)[last]
   let held_output = v(outbp)[last] - v(outbn)[last]
@@ -117,6 +123,8 @@ foreach level 0 0.45
   alter vtie4 = $&held4
   alter vtie5 = $&held5
   alter vtie6 = $&held6
+  alter vtie9 = $&held9
+  alter vtie10 = $&held10
   alter vtie7 = $&held7
   alter vtie8 = $&held8
   alter rfeedp resistance = 10meg
@@ -132,6 +140,8 @@ foreach level 0 0.45
   alter rtie4 resistance = 1meg
   alter rtie5 resistance = 1meg
   alter rtie6 resistance = 1meg
+  alter rtie9 resistance = 1meg
+  alter rtie10 resistance = 1meg
   alter rtie7 resistance = 100meg
   alter rtie8 resistance = 100meg
   alter rstate1 resistance = 10k
@@ -159,12 +169,16 @@ foreach level 0 0.45
   alter vtie5 = $&fix5
   let fix6 = 2 * {$tranplot}.held6 - v(xcore.xcha.xinputn.top)
   alter vtie6 = $&fix6
+  let fix9 = 2 * {$tranplot}.held9 - v(xcore.xchb.xsumming.top)
+  alter vtie9 = $&fix9
+  let fix10 = 2 * {$tranplot}.held10 - v(xcore.xcha.xtop.top)
+  alter vtie10 = $&fix10
   let fix7 = 2 * {$tranplot}.held7 - v(outap)
   alter vtie7 = $&fix7
   let fix8 = 2 * {$tranplot}.held8 - v(outan)
   alter vtie8 = $&fix8
   op
-  let mismatch = vector(15)
+  let mismatch = vector(17)
   let mismatch[0] = abs(v(xcore.xchb.topp) - {$tranplot}.held_topp)
   let mismatch[1] = abs(v(xcore.xchb.topn) - {$tranplot}.held_topn)
   let mismatch[2] = abs(v(xcore.otap) - {$tranplot}.held_otap)
@@ -180,6 +194,8 @@ foreach level 0 0.45
   let mismatch[12] = abs(v(outan) - {$tranplot}.held8)
   let mismatch[13] = abs(v(xcore.xchb.bottomp) - {$tranplot}.held_bottomp)
   let mismatch[14] = abs(v(xcore.xchb.bottomn) - {$tranplot}.held_bottomn)
+  let mismatch[15] = abs(v(xcore.xchb.xsumming.top) - {$tranplot}.held9)
+  let mismatch[16] = abs(v(xcore.xcha.xtop.top) - {$tranplot}.held10)
   let op_mismatch_mv = 1000 * vecmax(mismatch)
   set mismatch_mv = $&op_mismatch_mv
 

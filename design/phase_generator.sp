@@ -63,22 +63,31 @@ xkilla clk arm_a kill_a_n vdd vss nand2 wn=6u wp=4u ngn=3 ngp=2 ; two-stack, ran
 xkillb clk arm_b kill_b_n vdd vss nand2 wn=6u wp=4u ngn=3 ngp=2
 xkilla1 kill_a_n kill_a1 vdd vss inverter wn=0.5u wp=1.2u len=0.26u ; long for advance delay
 xkillb1 kill_b_n kill_b1 vdd vss inverter wn=0.5u wp=1.2u len=0.26u
-xkilla2 kill_a1 kill_a2 vdd vss inverter wn=0.5u wp=1.2u len=0.26u
-xkillb2 kill_b1 kill_b2 vdd vss inverter wn=0.5u wp=1.2u len=0.26u
+* The loop-opening phases trail the sampling edge by 3 ns to 5 ns. The output switches open on
+* that edge, and their kick must be taken up by the closed hold loop before the summing nodes
+* are released to the other channel.
+xkillar kill_a1 kill_a1d vss rppd w=0.5u l=115u b=0 ; loop opening delay, 60 kohm
+xkillbr kill_b1 kill_b1d vss rppd w=0.5u l=115u b=0
+xkillac kill_a1d vss cap_cmim w=6.3u l=6.3u ; loop opening delay, 60 fF
+xkillbc kill_b1d vss cap_cmim w=6.3u l=6.3u
+xkilla2 kill_a1d kill_a2 vdd vss inverter wn=0.5u wp=1.2u len=0.26u
+xkillb2 kill_b1d kill_b2 vdd vss inverter wn=0.5u wp=1.2u len=0.26u
 xkilla3 kill_a2 kill_a vdd vss inverter wn=1u wp=2u ; drives latch NMOS
 xkillb3 kill_b2 kill_b vdd vss inverter wn=1u wp=2u
 
 * PHASE LATCH
-* Master of the divider. Each main phase is held off by the other driven phase line, which
-* sets the non-overlap gap from the real line edge. Half of the gap is an rppd and MIM delay,
-* because gate delays alone spread by more than the factor of two between ss_cold and ff_cold
-* that the gap window allows.
+* Master of the divider. Each main phase is held off by the other phase's predriver output through
+* an rppd and NMOS-gate delay. The delay is most of the gap, because gate delays spread by more than
+* the factor of two between ss_cold and ff_cold that the gap window allows. An NMOS gate takes
+* little charge below its threshold, which is highest at the slow corners, so this delay spreads
+* less than an rppd and MIM one. Taking it from the predriver rather than the line leaves two
+* driver stages out of the gap.
 xph1 kill_a vss phi2_fb state_1 vdd vss nor3 wn=1u wp=9u ngp=4 ; wide for the series stack
 xph2 kill_b rst phi1_fb state_2 vdd vss nor3 wn=1u wp=9u ngp=4
-xfb1r phi1b phi1_rc vss rppd w=0.5u l=18u b=0 ; gap delay, 10 kohm
-xfb2r phi2b phi2_rc vss rppd w=0.5u l=18u b=0
-xfb1c phi1_rc vss cap_cmim w=4u l=4u ; gap delay, 24 fF
-xfb2c phi2_rc vss cap_cmim w=4u l=4u
+xfb1r main_1n phi1_rc vss rppd w=0.5u l=22u b=0 ; gap delay, 12 kohm
+xfb2r main_2n phi2_rc vss rppd w=0.5u l=22u b=0
+xfb1c vss phi1_rc vss vss sg13_lv_nmos w=2u l=1.6u ng=1 ; gap delay, gate as capacitor
+xfb2c vss phi2_rc vss vss sg13_lv_nmos w=2u l=1.6u ng=1
 xfb1 phi1_rc phi1_fb vdd vss inverter wn=1u wp=2.5u ; switches near vdd/2
 xfb2 phi2_rc phi2_fb vdd vss inverter wn=1u wp=2.5u
 
