@@ -26,10 +26,4 @@ xblock pass en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1   ; pass gate high when of
 xcascode gate vdd middle vss sg13_lv_nmos w={whelp} l=0.13u ng=1
 xdischarge middle enb vss vss sg13_lv_nmos w={whelp/4} l=0.13u ng=1
 
-* WIRE ESTIMATES
-cwire_gate gate vss 3f
-cwire_top top vss 3f
-cwire_bottom bottom vss 3f
-cwire_pass pass vss 1f
-cwire_middle middle vss 1f
 .ends bootstrap_switch

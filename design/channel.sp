@@ -6,8 +6,8 @@ xinputn vinn bottomn trk trkb vdd vss bootstrap_switch wsw=30u ngsw=6 wboost=26u
 
 * SAMPLING CAPACITORS
 * The MIM top plate (PLUS) faces the summing node, so the bottom plate with its substrate load is on the driven side.
-xsamplep topp bottomp cap_cmim w=44.6u l=44.6u   ; 3.0 pF, kT/C
-xsamplen topn bottomn cap_cmim w=44.6u l=44.6u
+xsamplep topp bottomp cap_cmim w=11.11u l=11.11u m=16   ; 3.0 pF in 16 units of the array, kT/C
+xsamplen topn bottomn cap_cmim w=11.11u l=11.11u m=16
 
 * TOP-PLATE SWITCHES
 xtopp topp trkeb vcmi vdd sg13_lv_pmos w=40u l=0.13u ng=8   ; track lag with the 200 ohm source
@@ -29,19 +29,4 @@ xoutputn otan outn hlde hldeb vdd vss bootstrap_switch wsw=4u ngsw=2 wboost=12u 
 xholdp outp vss cap_cmim w=31.5u l=31.5u   ; 1.5 pF
 xholdn outn vss cap_cmim w=31.5u l=31.5u
 
-* WIRE ESTIMATES
-cwire_topp topp vss 20f
-cwire_topn topn vss 20f
-cwire_bottomp bottomp vss 30f   ; includes the MIM bottom plate to substrate
-cwire_bottomn bottomn vss 30f
-cwire_outp outp vss 10f
-cwire_outn outn vss 10f
-cwire_trk trk vss 20f
-cwire_trkb trkb vss 20f
-cwire_trke trke vss 20f
-cwire_trkeb trkeb vss 20f
-cwire_hld hld vss 20f
-cwire_hldb hldb vss 20f
-cwire_hlde hlde vss 20f
-cwire_hldeb hldeb vss 20f
 .ends channel

@@ -29,16 +29,6 @@ xsbn3 topbn outn phi1 phi1b vdd vss cmfb_gate
 xsbp4 botbp vcmfb phi1 phi1b vdd vss cmfb_gate
 xsbn4 botbn vcmfb phi1 phi1b vdd vss cmfb_gate
 
-* WIRE ESTIMATES
-cwvcmfb vcmfb vss 20f
-cwtopap topap vss 3f
-cwtopan topan vss 3f
-cwbotap botap vss 3f
-cwbotan botan vss 3f
-cwtopbp topbp vss 3f
-cwtopbn topbn vss 3f
-cwbotbp botbp vss 3f
-cwbotbn botbn vss 3f
 .ends cmfb
 
 * TRANSMISSION GATE

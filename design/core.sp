@@ -19,12 +19,4 @@ xcha vinp vinn sump sumn otap otan outap outan vcmi phi1 phi1b phi1e phi1eb phi2
 xchb vinp vinn sump sumn otap otan outbp outbn vcmi phi2 phi2b phi2e phi2eb phi1 phi1b phi1e phi1eb
 + vdd vss channel
 
-* WIRE ESTIMATES
-* Summing nodes and OTA outputs run between both channels
-cwsump sump vss 20f
-cwsumn sumn vss 20f
-cwotap otap vss 40f
-cwotan otan vss 40f
-cwvinp vinp vss 40f
-cwvinn vinn vss 40f
 .ends core

@@ -23,12 +23,4 @@ xncasn outn vbnc sinkn vss sg13_lv_nmos w=300u l=1u ng=30
 xsinkp sinkp vcmfb vss vss sg13_lv_nmos w=294u l=1u ng=21 ; 21 bias units
 xsinkn sinkn vcmfb vss vss sg13_lv_nmos w=294u l=1u ng=21
 
-* WIRE ESTIMATES
-cwtail tail vss 10f
-cwfoldp foldp vss 15f
-cwfoldn foldn vss 15f
-cwsinkp sinkp vss 5f
-cwsinkn sinkn vss 5f
-cwoutp outp vss 30f
-cwoutn outn vss 30f
 .ends ota
