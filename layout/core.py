@@ -64,6 +64,14 @@ LANE = 3500        # between columns of the sampling array
 MAX_ACTIVE = 15000  # active length of one piece, for the latch-up distance to its tap
 
 
+SENSITIVE = ("ota", "sum", "vin", "out", "a_top", "b_top", "a_bottom", "b_bottom", "vcmfb")
+SHIELD, VSS = "shield", "vss trunk"
+
+
+def shielded(net):
+    return net.startswith(SENSITIVE)
+
+
 def snap(value):
     return int(round(value / 5.0)) * 5
 
@@ -419,15 +427,13 @@ def rows_of(layout):
     array = CapArray(layout, CHANNEL["unit"], CHANNEL["units"] // 2, columns, "vss")
 
     return [
-        (side["a"]["holds"], cmfb_caps, side["b"]["holds"]),
-        ([], [array], []),
+        (side["a"]["holds"], [array], side["b"]["holds"]),
+        (side["a"]["switches"] + side["a"]["output"], [], side["b"]["switches"] + side["b"]["output"]),
+        (side["a"]["input"], [], side["b"]["input"]),
+        (side["a"]["flip"], [], side["b"]["flip"]),
         ([], nmos_row, []),
         ([], pmos_row, []),
-        ([], gates, []),
-        (side["a"]["switches"], [], side["b"]["switches"]),
-        (side["a"]["output"], [], side["b"]["output"]),
-        (side["a"]["flip"], [], side["b"]["flip"]),
-        (side["a"]["input"], [], side["b"]["input"]),
+        ([], cmfb_caps + gates, []),
     ]
 
 
@@ -481,26 +487,36 @@ def draw_core(layout, top):
         pins_by_row.append(pins)
 
     # TRUNKS
+    # Port nets and nets of more than one row run on Metal5 trunks beside the rows, vss nearest on both sides.
+    # A trunk that carries a held or sampled value has a shield trunk on vss at either side.
     rows_of_net = {}
     for index, pins in enumerate(pins_by_row):
         for net, *_ in pins:
             rows_of_net.setdefault(net, set()).add(index)
-    trunk_nets = sorted(net for net, found in rows_of_net.items() if len(found) > 1 or net in PORTS)
+    trunk_nets = sorted(net for net, found in rows_of_net.items() if (len(found) > 1 or net in PORTS) and net != "vss")
     lefts = [x for placed in placements for _, x, _, _ in placed]
     rights = [x + element.width for placed in placements for element, x, _, _ in placed]
     all_left, all_right = min(lefts) - 3000, max(rights) + 3000
-    trunk_x, sides = {}, {"left": 0, "right": 0}
+    slots = {"left": [VSS], "right": [VSS]}
     for net in trunk_nets:
         xs = [x for pins in pins_by_row for pin_net, x, _, _ in pins if pin_net == net]
-        if min(xs) > 0:
-            trunk_x[net] = all_right + sides["right"] * TRUNK
-            sides["right"] += 1
-        else:
-            trunk_x[net] = all_left - sides["left"] * TRUNK
-            sides["left"] += 1
+        side = "right" if min(xs) > 0 else "left"
+        slots[side] += [SHIELD, net, SHIELD] if shielded(net) else [net]
+    trunk_x, shield_x = {}, []
+    for side, direction, start in (("left", -1, all_left), ("right", 1, all_right)):
+        for position, net in enumerate(slots[side]):
+            x = start + direction * position * TRUNK
+            if net == SHIELD:
+                shield_x.append(x)
+            elif net != VSS:
+                trunk_x[net] = x
+    vss_x = (all_left, all_right)
+    far = (all_left - len(slots["left"]) * TRUNK, all_right + len(slots["right"]) * TRUNK)
 
     # TRACKS OF EACH CHANNEL
     # Each net of a row gets one Metal4 track in the channel above that row, reaching its trunk if it has one.
+    # vss crosses every channel from one trunk side to the other, and shield tracks either side of a shielded
+    # net are tied to it where they cross its trunk.
     channels = []
     for pins in pins_by_row:
         spans = {}
@@ -508,24 +524,28 @@ def draw_core(layout, top):
             low, high = spans.get(net, (x, x))
             spans[net] = (min(low, x), max(high, x))
         for net in spans:
+            low, high = spans[net]
             if net in trunk_x:
-                low, high = spans[net]
-                spans[net] = (min(low, trunk_x[net]), max(high, trunk_x[net]))
+                low, high = min(low, trunk_x[net]), max(high, trunk_x[net])
+            spans[net] = (low, max(high, low + 600))
+        spans["vss"] = far
         tracks, ends = {}, []
-        for net, (low, high) in sorted(spans.items(), key=lambda item: item[1][0]):
-            for index, end in enumerate(ends):
-                if end + 1000 < low:
-                    tracks[net] = index
-                    ends[index] = high
-                    break
-            else:
-                tracks[net] = len(ends)
-                ends.append(high)
+        order = sorted(spans.items(), key=lambda item: (item[1][0], abs(trunk_x.get(item[0], 0))))
+        for net, (low, high) in order:
+            width = 3 if shielded(net) and net in trunk_x else 1
+            index = 0
+            while any(index + step < len(ends) and ends[index + step] + 1000 >= low for step in range(width)):
+                index += 1
+            while len(ends) < index + width:
+                ends.append(-10 ** 12)
+            for step in range(width):
+                ends[index + step] = high
+            tracks[net] = index + width // 2
         channels.append((spans, tracks, len(ends)))
 
     # DRAW ROWS AND CHANNELS
     y = 0
-    track_y = {}
+    track_y, ties = {}, []
     for placed, pins, (spans, tracks, count) in zip(placements, pins_by_row, channels):
         height = max(element.height for element, *_ in placed)
         for element, x, _, mirrored in placed:
@@ -537,6 +557,12 @@ def draw_core(layout, top):
             ty = base + tracks[net] * PITCH
             d.box("Metal4", low - WIRE // 2, ty - WIRE // 2, high + WIRE // 2, ty + WIRE // 2)
             track_y.setdefault(net, []).append(ty)
+            if shielded(net) and net in trunk_x:
+                tie = vss_x[0] if low <= vss_x[0] <= high else vss_x[1]
+                for shield in (ty - PITCH, ty + PITCH):
+                    d.box("Metal4", low - WIRE // 2, shield - WIRE // 2, high + WIRE // 2, shield + WIRE // 2)
+                    d.via(4, tie, shield, 5)
+                    ties.append(shield)
         for net, x, py, metal in pins:
             ty = base + tracks[net] * PITCH
             py += y
@@ -546,6 +572,13 @@ def draw_core(layout, top):
 
     # TRUNKS AND PORT LABELS
     label = layout.layer(67, 25)
+    ground = track_y["vss"]
+    for x in (*vss_x, *shield_x):
+        reach = ground + ties if x in vss_x else ground
+        d.box("Metal5", x - WIRE // 2, min(reach) - WIRE // 2, x + WIRE // 2, max(reach) + WIRE // 2)
+        for ty in ground:
+            d.via(4, x, ty, 5)
+    top.shapes(label).insert(db.Text("vss", db.Trans(vss_x[0], max(ground))))
     for net, x in trunk_x.items():
         ys = track_y[net]
         d.box("Metal5", x - WIRE // 2, min(ys) - WIRE // 2, x + WIRE // 2, max(ys) + WIRE // 2 + 1000)
