@@ -32,9 +32,9 @@ rphi2eb sphi2eb phi2eb 100
 
 * INPUT
 * One level per sampling instant, changed 5 ns after it. Both channels see both ends of the swing.
-vsig sig 0 pwl(0 0 1205n 0 1206n 0.45 1255n 0.45 1256n -0.45 1305n -0.45 1306n -0.45 1355n -0.45
-+ 1356n 0.45 1405n 0.45 1406n 0.25 1455n 0.25 1456n -0.25 1505n -0.25 1506n -0.25 1555n -0.25
-+ 1556n 0.25 1605n 0.25 1606n 0)
+vsig sig 0 pwl(0 0 905n 0 906n 0.45 955n 0.45 956n -0.45 1005n -0.45 1006n -0.45 1055n -0.45
++ 1056n 0.45 1105n 0.45 1106n 0.25 1155n 0.25 1156n -0.25 1205n -0.25 1206n -0.25 1255n -0.25
++ 1256n 0.25 1305n 0.25 1306n 0)
 xbuf sig vinp vinn sensor_buffer
 
 * CORE
@@ -46,7 +46,7 @@ xloadb outbp outbn 0 adc_load
 
 .control
 save v(vdd) v(sig) v(outap) v(outan) v(outbp) v(outbn) v(vcmfb) v(phi1e) v(phi2e)
-tran 0.1n 1665n 0 0.25n uic
+tran 0.1n 1365n 0 0.25n uic
 let outa = v(outap) - v(outan)
 let outb = v(outbp) - v(outbn)
 let common = (v(outap) + v(outan) + v(outbp) + v(outbn))/4
@@ -56,7 +56,7 @@ let common = (v(outap) + v(outan) + v(outbp) + v(outbn))/4
 * 100k + 100.15 ns and is read at 100k + 151 ns, just after each output switch opens.
 set error_a = 0
 set error_b = 0
-foreach k 12 13 14 15
+foreach k 9 10 11 12
   let sample_a = 100n*$k + 50.15n
   let read_a = 100n*$k + 101n
   let sample_b = 100n*$k + 100.15n
@@ -75,7 +75,7 @@ foreach k 12 13 14 15
     set error_b = "$&this_b"
   end
 end
-meas tran common_end find common at=1651n
+meas tran common_end find common at=1351n
 let common_mv = (common_end - 0.5*v(vdd)[length(v(vdd))-1])*1000
 
 * FIGURES
