@@ -72,6 +72,18 @@ def shielded(net):
     return net.startswith(SENSITIVE)
 
 
+def mirror(net):
+    """The same net of the other channel, so that both get equal tracks."""
+    for one, other in (("a_", "b_"), ("b_", "a_"), ("outa", "outb"), ("outb", "outa")):
+        if net.startswith(one):
+            return other + net[len(one):]
+    return None
+
+
+def free(used, index, low, high):
+    return index >= len(used) or all(end + 1000 < low or high + 1000 < start for start, end in used[index])
+
+
 def snap(value):
     return int(round(value / 5.0)) * 5
 
@@ -255,14 +267,22 @@ class CapArray(Element):
         self.height = self.array_top + 1400
         self.pins = []
         for index, (top, bottom) in enumerate(columns, start=1):
-            left = self.x0 + index * self.px
-            self.pins.append((top, left + self.px - LANE + 600 + 310, self.array_top - 400, 5))
-            self.pins.append((bottom, left + 1000, self.array_top + 400, 5))
+            self.pins.append((top, self.island(index), self.array_top - 400, 5))
+            self.pins.append((bottom, self.local(index, 1000), self.array_top + 400, 5))
         left = self.x0 + (self.ncol - 1) * self.px
         self.pins.append((vss, left + self.unit + 1200 - 1000, self.array_top - 400, 5))
 
     def unit_origin(self, column, row):
         return self.x0 + column * self.px, self.y0 + row * self.py
+
+    def local(self, column, offset):
+        """x of a point offset into a column, mirrored in the left half so that the array is symmetric."""
+        x = self.x0 + column * self.px
+        return x + offset if 2 * column >= self.ncol else x + self.unit + 1200 - offset
+
+    def island(self, column):
+        """Where the top plate of a column drops to Metal5, in the lane on its outer side."""
+        return self.local(column, self.unit + 1200 + 600 + 310)
 
     def draw(self, d):
         unit, plate = self.unit, self.plate
@@ -278,13 +298,14 @@ class CapArray(Element):
             x_top, y_top = self.unit_origin(column, last_row - 1)
             d.box("Metal5", x, y, x + unit + 1200, y_top + unit + 1200)
             d.box("TopMetal1", x + 600 + plate.left, y + 600 + plate.bottom, x + 600 + plate.right, y_top + 600 + plate.top)
-            island = x + self.px - LANE + 600 + 310
+            island = self.island(column)
             island_y = y_top + 600 + plate.top - 820
-            d.box("TopMetal1", x + 600 + plate.right - 1640, island_y - 820, island + 820, island_y + 820)
+            edge = x + 600 + (plate.right - 1640 if island > x else plate.left + 1640)
+            d.box("TopMetal1", edge, island_y - 820, island + (820 if island > x else -820), island_y + 820)
             d.topvia(island, island_y)
             d.box("Metal5", island - 310, island_y, island + 310, self.array_top)
             # bottom plate leaves on Metal4 under the last unit and the dummy row
-            exit_x = x + 1000
+            exit_x = self.local(column, 1000)
             bridge = y_top - 750
             d.via(4, exit_x, bridge, 5)
             d.box("Metal4", exit_x - 155, bridge, exit_x + 155, self.array_top + 400)
@@ -299,9 +320,9 @@ class CapArray(Element):
                 x, y = self.unit_origin(column, row)
                 size = unit + 1200
                 if row == last_row:
-                    tab = (x + size - 1700, y + size, x + size - 500, y + size + 1200)
+                    tab = (self.local(column, size - 1700), y + size, self.local(column, size - 500), y + size + 1200)
                 elif row == 0:
-                    tab = (x + size - 1700, y - 1200, x + size - 500, y)
+                    tab = (self.local(column, size - 1700), y - 1200, self.local(column, size - 500), y)
                 elif column == 0:
                     tab = (x - 1200, y + size - 1700, x, y + size - 500)
                 else:
@@ -475,11 +496,14 @@ def draw_core(layout, top):
 
     # ROW HEIGHTS AND PINS BEFORE DRAWING
     placements, pins_by_row = [], []
+    # Elements are aligned to the top of their row, next to the channel.
     for row in rows:
         placed = place_row(row, 0)
+        height = max(element.height for element, *_ in placed)
+        placed = [(element, x, height - element.height, mirrored) for element, x, _, mirrored in placed]
         pins = []
-        for element, x, _, mirrored in placed:
-            trans = transform(x, 0, mirrored, element.width)
+        for element, x, lift, mirrored in placed:
+            trans = transform(x, lift, mirrored, element.width)
             for net, px, py, metal in element.pins:
                 point = trans * db.Point(px, py)
                 pins.append((net, point.x, point.y, metal))
@@ -498,10 +522,16 @@ def draw_core(layout, top):
     rights = [x + element.width for placed in placements for element, x, _, _ in placed]
     all_left, all_right = min(lefts) - 3000, max(rights) + 3000
     slots = {"left": [VSS], "right": [VSS]}
+    trunk_nets.sort(key=lambda net: (mirror(net) is None, net.replace("outb", "outa").replace("b_", "a_", 1)))
     for net in trunk_nets:
-        xs = [x for pins in pins_by_row for pin_net, x, _, _ in pins if pin_net == net]
-        side = "right" if min(xs) > 0 else "left"
-        slots[side] += [SHIELD, net, SHIELD] if shielded(net) else [net]
+        if mirror(net):
+            sides = ["right" if net.startswith(("b_", "outb")) else "left"]
+        elif net.startswith("phi"):
+            sides = ["left", "right"]   # equal phase-line loads for both channels
+        else:
+            sides = ["left"]
+        for side in sides:
+            slots[side] += [SHIELD, net, SHIELD] if shielded(net) else [net]
     trunk_x, shield_x = {}, []
     for side, direction, start in (("left", -1, all_left), ("right", 1, all_right)):
         for position, net in enumerate(slots[side]):
@@ -509,7 +539,7 @@ def draw_core(layout, top):
             if net == SHIELD:
                 shield_x.append(x)
             elif net != VSS:
-                trunk_x[net] = x
+                trunk_x.setdefault(net, []).append(x)
     vss_x = (all_left, all_right)
     far = (all_left - len(slots["left"]) * TRUNK, all_right + len(slots["right"]) * TRUNK)
 
@@ -526,30 +556,36 @@ def draw_core(layout, top):
         for net in spans:
             low, high = spans[net]
             if net in trunk_x:
-                low, high = min(low, trunk_x[net]), max(high, trunk_x[net])
+                low, high = min(low, *trunk_x[net]), max(high, *trunk_x[net])
             spans[net] = (low, max(high, low + 600))
         spans["vss"] = far
-        tracks, ends = {}, []
-        order = sorted(spans.items(), key=lambda item: (item[1][0], abs(trunk_x.get(item[0], 0))))
-        for net, (low, high) in order:
+        tracks, used = {}, []
+        for net, (low, high) in sorted(spans.items(), key=lambda item: (item[1][0], -item[1][1])):
+            if net in tracks:
+                continue
+            group = [(net, low, high)]
+            twin = mirror(net)
+            if twin in spans and twin not in tracks and free([[(low, high)]], 0, *spans[twin]):
+                group.append((twin, *spans[twin]))
             width = 3 if shielded(net) and net in trunk_x else 1
             index = 0
-            while any(index + step < len(ends) and ends[index + step] + 1000 >= low for step in range(width)):
+            while not all(free(used, index + step, start, end) for step in range(width) for _, start, end in group):
                 index += 1
-            while len(ends) < index + width:
-                ends.append(-10 ** 12)
-            for step in range(width):
-                ends[index + step] = high
-            tracks[net] = index + width // 2
-        channels.append((spans, tracks, len(ends)))
+            while len(used) < index + width:
+                used.append([])
+            for name, start, end in group:
+                for step in range(width):
+                    used[index + step].append((start, end))
+                tracks[name] = index + width // 2
+        channels.append((spans, tracks, len(used)))
 
     # DRAW ROWS AND CHANNELS
     y = 0
     track_y, ties = {}, []
     for placed, pins, (spans, tracks, count) in zip(placements, pins_by_row, channels):
         height = max(element.height for element, *_ in placed)
-        for element, x, _, mirrored in placed:
-            d.trans = transform(x, y, mirrored, element.width)
+        for element, x, lift, mirrored in placed:
+            d.trans = transform(x, y + lift, mirrored, element.width)
             element.draw(d)
         d.trans = db.Trans()
         base = y + height + 700
@@ -579,13 +615,14 @@ def draw_core(layout, top):
         for ty in ground:
             d.via(4, x, ty, 5)
     top.shapes(label).insert(db.Text("vss", db.Trans(vss_x[0], max(ground))))
-    for net, x in trunk_x.items():
+    for net, xs in trunk_x.items():
         ys = track_y[net]
-        d.box("Metal5", x - WIRE // 2, min(ys) - WIRE // 2, x + WIRE // 2, max(ys) + WIRE // 2 + 1000)
-        for ty in ys:
-            d.via(4, x, ty, 5)
+        for x in xs:
+            d.box("Metal5", x - WIRE // 2, min(ys) - WIRE // 2, x + WIRE // 2, max(ys) + WIRE // 2 + 1000)
+            for ty in ys:
+                d.via(4, x, ty, 5)
         if net in PORTS:
-            top.shapes(label).insert(db.Text(net, db.Trans(x, max(ys) + 500)))
+            top.shapes(label).insert(db.Text(net, db.Trans(xs[0], max(ys) + 500)))
 
 
 if __name__ == "__main__":
