@@ -355,17 +355,18 @@ def bootstrap(layout, name, size, source, out, en, enb):
     wsw, ngsw, wboost, whelp = size
     gate, top, bottom, passing, middle = (f"{name}_{node}" for node in ("gate", "top", "bottom", "pass", "middle"))
     s = SWITCH_LENGTH
-    parts = mos(layout, "nmos", (wsw, s, ngsw), source, gate, out, "vss")
-    parts += mos(layout, "nmos", (2 * whelp, s, 1), source, gate, bottom, "vss")         # follow
-    parts += mos(layout, "nmos", (whelp / 4, s, 1), source, en, bottom, "vss")           # assist
-    parts += mos(layout, "nmos", (2 * whelp, s, 1), bottom, enb, "vss", "vss")           # ground
-    parts += mos(layout, "nmos", (RELEASE_WIDTH, s, 1), passing, en, bottom, "vss")      # release
-    parts += mos(layout, "nmos", (whelp, s, 1), gate, "vdd", middle, "vss")              # cascode
-    parts += mos(layout, "nmos", (whelp / 4, s, 1), middle, enb, "vss", "vss")           # discharge
-    parts += mos(layout, "pmos", (whelp, s, 1), top, gate, "vdd", top)                   # recharge
-    parts += mos(layout, "pmos", (whelp, s, 1), gate, passing, top, top)                 # pass
-    parts += mos(layout, "pmos", (BLOCK_WIDTH, s, 1), passing, en, "vdd", "vdd")         # block
+    # Order keeps the boosted gate and the capacitor top plate short, since their load costs boost.
+    parts = mos(layout, "nmos", (2 * whelp, s, 1), bottom, enb, "vss", "vss")           # ground
+    parts += mos(layout, "nmos", (whelp / 4, s, 1), source, en, bottom, "vss")          # assist
+    parts += mos(layout, "nmos", (RELEASE_WIDTH, s, 1), passing, en, bottom, "vss")     # release
+    parts += mos(layout, "pmos", (BLOCK_WIDTH, s, 1), passing, en, "vdd", "vdd")        # block
     parts.append(Cap(layout, wboost, top, bottom))
+    parts += mos(layout, "pmos", (whelp, s, 1), gate, passing, top, top)                # pass
+    parts += mos(layout, "pmos", (whelp, s, 1), top, gate, "vdd", top)                  # recharge
+    parts += mos(layout, "nmos", (2 * whelp, s, 1), source, gate, bottom, "vss")        # follow
+    parts += mos(layout, "nmos", (wsw, s, ngsw), source, gate, out, "vss")              # switch
+    parts += mos(layout, "nmos", (whelp, s, 1), gate, "vdd", middle, "vss")             # cascode
+    parts += mos(layout, "nmos", (whelp / 4, s, 1), middle, enb, "vss", "vss")          # discharge
     return parts
 
 
@@ -517,7 +518,19 @@ def draw_core(layout, top):
     for index, pins in enumerate(pins_by_row):
         for net, *_ in pins:
             rows_of_net.setdefault(net, set()).add(index)
-    trunk_nets = sorted(net for net, found in rows_of_net.items() if (len(found) > 1 or net in PORTS) and net != "vss")
+    # An inner net of two neighbouring rows of transistors rises straight from one channel to the next.
+    risers = {}
+    for net, found in rows_of_net.items():
+        lower, upper = min(found), max(found)
+        if net in PORTS or len(found) != 2 or upper != lower + 1 or any(isinstance(element, (Cap, CapArray))
+                                                                    for element, *_ in placements[upper]):
+            continue
+        for x in sorted((x for pin_net, x, _, _ in pins_by_row[upper] if pin_net == net), key=abs):
+            if all(abs(x - other) > 2000 for other, _ in risers.values()):
+                risers[net] = (x, lower)
+                break
+    trunk_nets = sorted(net for net, found in rows_of_net.items()
+                        if (len(found) > 1 or net in PORTS) and net != "vss" and net not in risers)
     lefts = [x for placed in placements for _, x, _, _ in placed]
     rights = [x + element.width for placed in placements for element, x, _, _ in placed]
     all_left, all_right = min(lefts) - 3000, max(rights) + 3000
@@ -529,7 +542,7 @@ def draw_core(layout, top):
         elif net.startswith("phi"):
             sides = ["left", "right"]   # equal phase-line loads for both channels
         else:
-            sides = ["left"]
+            sides = ["right" if net == "otan" else "left"]   # the OTA's n half is drawn on the right
         for side in sides:
             slots[side] += [SHIELD, net, SHIELD] if shielded(net) else [net]
     trunk_x, shield_x = {}, []
@@ -555,12 +568,16 @@ def draw_core(layout, top):
             spans[net] = (min(low, x), max(high, x))
         for net in spans:
             low, high = spans[net]
+            if net in risers:
+                low, high = min(low, risers[net][0]), max(high, risers[net][0])
             if net in trunk_x:
                 low, high = min(low, *trunk_x[net]), max(high, *trunk_x[net])
             spans[net] = (low, max(high, low + 600))
         spans["vss"] = far
         tracks, used = {}, []
-        for net, (low, high) in sorted(spans.items(), key=lambda item: (item[1][0], -item[1][1])):
+        # Inner nets of a row take the tracks nearest to it, so that their stubs stay short.
+        inner = lambda item: item[0] in trunk_x or item[0] in risers or item[0] == "vss"
+        for net, (low, high) in sorted(spans.items(), key=lambda item: (inner(item), item[1][0], -item[1][1])):
             if net in tracks:
                 continue
             group = [(net, low, high)]
@@ -605,6 +622,12 @@ def draw_core(layout, top):
             d.box(METAL[metal - 1], x - WIRE // 2, py - WIRE // 2 if metal == 3 else py, x + WIRE // 2, ty + WIRE // 2)
             d.via(3 if metal == 3 else 4, x, ty, 4 if metal == 3 else 5)
         y = base + count * PITCH + 700
+
+    for net, (x, _) in risers.items():
+        low, high = track_y[net]
+        d.box("Metal5", x - WIRE // 2, low - WIRE // 2, x + WIRE // 2, high + WIRE // 2)
+        d.via(4, x, low, 5)
+        d.via(4, x, high, 5)
 
     # TRUNKS AND PORT LABELS
     label = layout.layer(67, 25)
