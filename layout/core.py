@@ -49,7 +49,7 @@ L = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
     "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
     "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
-    "TopVia1": (125, 0), "TopMetal1": (126, 0), "MIM": (36, 0),
+    "TopVia1": (125, 0), "TopMetal1": (126, 0),
 }
 METAL = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
 VIA = ["Via1", "Via2", "Via3", "Via4"]
@@ -63,7 +63,7 @@ TRUNK = 1000
 LANE = 3500        # between columns of the sampling array
 MAX_ACTIVE = 15000  # active length of one piece, for the latch-up distance to its tap
 
-
+# NET CLASSES
 SENSITIVE = ("ota", "sum", "vin", "out", "a_top", "b_top", "a_bottom", "b_bottom", "vcmfb")
 SHIELD, VSS = "shield", "vss trunk"
 

@@ -9,7 +9,7 @@ KIT = os.environ.get("KLAYOUT_PATH") or os.path.join(os.environ.get("PDK_ROOT", 
 SHOWN = {"Activ", "GatPoly", "NWell", "Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "MIM", "TopMetal1"}
 
 
-def main(gds, png, width=900, height=900):
+def main(gds, png, width=640, height=640):
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")

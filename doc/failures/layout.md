@@ -1,0 +1,28 @@
+# Core layout: design failures
+
+The core is drawn by layout/core.py as rows of PCells with a routing channel above each row, Metal5 trunks beside the rows for nets of more than one row, and the sampling capacitors of both channels in one array of unit MIMs. The figures below are from core_hold on the extracted core unless the schematic is named.
+
+## Top plates shorted to the dummy ring
+
+The first LVS of the whole core reported 62 sg13_lv_pmos against 64 in the schematic. In the extracted netlist every sampling top plate sat on vss, so the two top-plate switches of each channel had become parallel devices and were merged. The inner edges of the TopMetal1 ring that ties the dummy units together were computed one unit width too far in, so the ring covered the outer active columns. The edges are now taken from the dummy units' own plates, and LVS matches with 197 devices and 28 ports.
+
+## Channel offsets from long parallel routes
+
+The first extracted run at tt (samples from 1.2 us) held -8.5 mV on channel A and +5.6 mV on channel B with zero input, where the schematic holds 0.0 mV. The held error was 10.7 mV on A and 9.8 mV on B against 5 mV. Magic found large couplings between tracks and trunks that ran next to each other for 200 um to 400 um:
+
+| Nets | Coupling |
+|---|---|
+| otap, otan | 156 fF |
+| otap, phi1 | 27.8 fF |
+| sumn, phi2eb | 11.6 fF |
+| outap, phi1b | 8.7 fF |
+
+A phase edge that lands on a held output or a floating top plate through such a coupling stays on it as an offset. Regrouping the rows so that the OTA sits between the flip-around and CMFB rows gave 9.3 mV on A and 2.4 mV on B. Every net that carries a held or sampled value now runs between two vss shield tracks in each channel and between two shield trunks, which leaves at most 0.2 fF from any phase line to a held output. The error at tt then fell to 4.3 mV on A and 2.0 mV on B.
+
+## Unequal channels
+
+Only one side of the core had trunks for the shared nets, and a net of channel B that had array pins left of the axis was sent to the left trunk. Channel A's bootstrap nodes carried 3 fF to 8 fF more than B's, phi1e had 29 fF against 60 fF on phi2e, and B's n-side bottom plate had 289 fF against 205 fF on A's. At ff_cold the row missed at 6.8 mV on A, while the schematic gives 3.2 mV. The tracks of the two channels are now assigned in mirror pairs, each phase line has a trunk on both sides, a channel net goes to its own channel's side, and the array's columns are drawn as mirror images about the axis. The largest difference left between the channels is 9 fF on the n-side sampling plates, out of about 200 fF, which comes from the column order. ff_cold still gave 5.9 mV on A.
+
+## Output switch still open when phi2 falls
+
+At ff_cold channel A's output moved by 3.0 mV in the 0.3 ns between phi2e and phi2 falling, against 0.9 mV on the schematic. The boosted gate of the output switch carried 29 fF of wiring and the boost capacitor's top plate 21 fF, because both ran on tracks above every trunk of the channel and across the whole bootstrap cell. The gate therefore fell too slowly through its quarter-width discharge device, and the switch was still conducting when the flip-around switch opened. The bootstrap devices are now ordered around the boosted gate, and each row's inner nets take the tracks nearest to it. This cut the output switch's gate to 8.7 fF and its top plate to 8.6 fF, and ff_cold gave 2.8 mV on A and 3.9 mV on B. The OTA's fold nodes were also moved off the side trunk to a riser between the two OTA rows (221 fF down to 137 fF), which alone did not change the result (6.2 mV).
