@@ -462,7 +462,7 @@ def rows_of(layout):
 # PLACEMENT AND ROUTING
 
 def place_row(row, y):
-    """Places a row about x = 0, the left side as the mirror image of its order. Returns placements."""
+    """Places a row about x = 0, the left side as the mirror image of its order."""
     left, centre, right = row
     placed = []
     centre_width = sum(element.width for element in centre) + GAP * max(0, len(centre) - 1)
@@ -511,24 +511,25 @@ def draw_core(layout, top):
         placements.append(placed)
         pins_by_row.append(pins)
 
-    # TRUNKS
-    # Port nets and nets of more than one row run on Metal5 trunks beside the rows, vss nearest on both sides.
-    # A trunk that carries a held or sampled value has a shield trunk on vss at either side.
+    # RISERS
+    # An inner net of two neighbouring rows of transistors rises straight from one channel to the next.
     rows_of_net = {}
     for index, pins in enumerate(pins_by_row):
         for net, *_ in pins:
             rows_of_net.setdefault(net, set()).add(index)
-    # An inner net of two neighbouring rows of transistors rises straight from one channel to the next.
     risers = {}
     for net, found in rows_of_net.items():
         lower, upper = min(found), max(found)
-        if net in PORTS or len(found) != 2 or upper != lower + 1 or any(isinstance(element, (Cap, CapArray))
-                                                                    for element, *_ in placements[upper]):
+        if net in PORTS or len(found) != 2 or upper != lower + 1 or any(
+                isinstance(element, (Cap, CapArray)) for row in found for element, *_ in placements[row]):
             continue
         for x in sorted((x for pin_net, x, _, _ in pins_by_row[upper] if pin_net == net), key=abs):
             if all(abs(x - other) > 2000 for other, _ in risers.values()):
                 risers[net] = (x, lower)
                 break
+    # TRUNKS
+    # Port nets and nets of more than one row run on Metal5 trunks beside the rows, vss nearest on both sides.
+    # A trunk that carries a held or sampled value has a shield trunk on vss at either side.
     trunk_nets = sorted(net for net, found in rows_of_net.items()
                         if (len(found) > 1 or net in PORTS) and net != "vss" and net not in risers)
     lefts = [x for placed in placements for _, x, _, _ in placed]
@@ -623,13 +624,12 @@ def draw_core(layout, top):
             d.via(3 if metal == 3 else 4, x, ty, 4 if metal == 3 else 5)
         y = base + count * PITCH + 700
 
+    # RISERS, TRUNKS AND PORT LABELS
     for net, (x, _) in risers.items():
         low, high = track_y[net]
         d.box("Metal5", x - WIRE // 2, low - WIRE // 2, x + WIRE // 2, high + WIRE // 2)
         d.via(4, x, low, 5)
         d.via(4, x, high, 5)
-
-    # TRUNKS AND PORT LABELS
     label = layout.layer(67, 25)
     ground = track_y["vss"]
     for x in (*vss_x, *shield_x):

@@ -18,7 +18,6 @@ def main(gds, png, width=640, height=640):
     view.load_layer_props(os.path.join(KIT, "tech/sg13g2.lyp"))
     view.max_hier()
     for layer in view.each_layer():
-        name = layer.source_name if hasattr(layer, "source_name") else ""
         layer.visible = any(layer.name.startswith(shown + ".drawing") or layer.name == shown for shown in SHOWN)
     view.zoom_fit()
     view.save_image(png, width, height)
