@@ -64,7 +64,8 @@ LANE = 3500        # between columns of the sampling array
 MAX_ACTIVE = 15000  # active length of one piece, for the latch-up distance to its tap
 
 # NET CLASSES
-SENSITIVE = ("ota", "sum", "vin", "out", "a_top", "b_top", "a_bottom", "b_bottom", "vcmfb")
+# Held and sampled values, and the bias and reference lines, whose sources are too weak to absorb a phase kick
+SENSITIVE = ("ota", "sum", "vin", "out", "a_top", "b_top", "a_bottom", "b_bottom", "vcmfb", "vb", "vcmi", "vocm")
 SHIELD, VSS = "shield", "vss trunk"
 
 
