@@ -26,3 +26,7 @@ Only one side of the core had trunks for the shared nets, and a net of channel B
 ## Output switch still open when phi2 falls
 
 At ff_cold channel A's output moved by 3.0 mV in the 0.3 ns between phi2e and phi2 falling, against 0.9 mV on the schematic. The boosted gate of the output switch carried 29 fF of wiring and the boost capacitor's top plate 21 fF, because both ran on tracks above every trunk of the channel and across the whole bootstrap cell. The gate therefore fell too slowly through its quarter-width discharge device, and the switch was still conducting when the flip-around switch opened. The bootstrap devices are now ordered around the boosted gate, and each row's inner nets take the tracks nearest to it. This cut the output switch's gate to 8.7 fF and its top plate to 8.6 fF, and ff_cold gave 2.8 mV on A and 3.9 mV on B. The OTA's fold nodes were also moved off the side trunk to a riser between the two OTA rows (221 fF down to 137 fF), which alone did not change the result (6.2 mV).
+
+## Slow settling tail from the bias lines
+
+The whole-circuit settling bench was run on the extracted core from a scratch configuration that lists core with its layout. At ss_cold it gave 0.041% against 0.007% on the schematic, and at tt 0.020% against 0.0067%. The error was a tail of about 0.2 mV that decayed over some 40 ns, positive on channel A and negative on B. Grounded loads of the extracted size on the OTA outputs and fold nodes, on the CMFB nets, on the summing nodes and plates, or on the bias and reference lines each left the schematic between 0.006% and 0.0075% at ss_cold. With every coupling capacitor of the extracted core moved to ground the run gave 0.0054%, and with only the 111 couplings that touch vbn, vbnc, vbp, vbpc, vcmi and vocm moved it gave 0.0093%. The largest of these was 39.5 fF from phi2b to vbn, with no partner on phi1b, so every phi2b edge kicked the tail bias and the CMFB reference, and the bias generator took tens of nanoseconds to recover. The bias and reference lines are now shielded like the held nets, which leaves them coupled only to their own devices (vbn to the tail node, vbnc and vbpc to the cascodes). Settling at ss_cold is now 0.0098%, and core_hold gives 3.3 mV at tt, 4.0 mV at ss_hot and 3.9 mV at ff_cold.
