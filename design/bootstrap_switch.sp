@@ -26,12 +26,6 @@ xblock pass en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1   ; pass gate high when of
 xcascode gate vdd middle vss sg13_lv_nmos w={discharge*whelp} l=0.13u ng=1
 xdischarge middle enb vss vss sg13_lv_nmos w={discharge*whelp/4} l=0.13u ng=1
 
-* WIRE ESTIMATES
-cwire_gate gate vss 3f
-cwire_top top vss 3f
-cwire_bottom bottom vss 3f
-cwire_pass pass vss 1f
-cwire_middle middle vss 1f
 .ends bootstrap_switch
 
 * BOOSTED SWITCH PAIR
@@ -62,10 +56,4 @@ xblock pass en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xcascode gate vdd middle vss sg13_lv_nmos w={whelp} l=0.13u ng=1   ; pull-down a quarter of it, as in the bootstrapped switch
 xdischarge middle enb vss vss sg13_lv_nmos w={whelp/4} l=0.13u ng=1
 
-* WIRE ESTIMATES
-cwire_gate gate vss 5f
-cwire_top top vss 3f
-cwire_bottom bottom vss 3f
-cwire_pass pass vss 1f
-cwire_middle middle vss 1f
 .ends boosted_pair
