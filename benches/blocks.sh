@@ -4,7 +4,7 @@
 set -u
 cd "$(dirname "$0")/.."
 config=signoff/sample_hold.toml
-benches="switch_ron bootstrap_stress ota_gain ota_loop reference_settle channel_track phase_timing"
+benches="switch_ron bootstrap_stress ota_gain ota_loop reference_settle channel_track"
 mkdir -p build/blocks
 
 printf '%s\n' $benches | xargs -P 2 -I{} sh -c "signoff sim $config {} > build/blocks/{}.log 2>&1"

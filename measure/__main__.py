@@ -157,6 +157,10 @@ def bench_noise(folder, arguments):
     emit("hold_uv", 1e6 * hold)
     groups = grouped(hold_devices)
     ota = math.hypot(groups["ota"], groups["ota_input_pair"])
+    if ota == 0.0:
+        # An extracted core renumbers its devices, so only a schematic run is split by block
+        print("noise by block: no OTA device found by name, so no split is printed")
+        return
     emit("hold_ota_uv", 1e6 * ota)
     emit("ota_input_pair_pct", 100.0 * (groups["ota_input_pair"] / ota) ** 2 if ota > 0.0 else 0.0)
     for group in ("output_switch", "loop_switches", "cmfb", "reference_bias", "other"):

@@ -10,7 +10,7 @@ GROUPS = (
     ("ota_input_pair", (".xota.xinp.", ".xota.xinn.")),
     ("ota", (".xota.",)),
     ("output_switch", (".xoutputp.", ".xoutputn.")),
-    ("loop_switches", (".xflipp.", ".xflipn.", ".xsump", ".xsumn")),
+    ("loop_switches", (".xflipp.", ".xflipn.", ".xsumming.")),
     ("cmfb", (".xcmfb.",)),
     ("reference_bias", (".xref.", ".xbias.")),
 )

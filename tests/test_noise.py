@@ -23,7 +23,8 @@ HOLD = {
     "n.xdut.xcore.xota.xinn.nsg13_lv_nmos": 40e-6,
     "n.xdut.xcore.xota.xsrcp.nsg13_lv_pmos": 30e-6,
     "n.xdut.xcore.xchb.xoutputp.xmain.nsg13_lv_nmos": 20e-6,
-    "n.xdut.xcore.xchb.xflipp.xmain.nsg13_lv_nmos": 10e-6,
+    "n.xdut.xcore.xchb.xflipp.xmain.nsg13_lv_nmos": 8e-6,
+    "n.xdut.xcore.xchb.xsumming.xmainp.nsg13_lv_nmos": 6e-6,
     "n.xdut.xcore.xcmfb.xsap1.xn.nsg13_lv_nmos": 5e-6,
     "r.xdut.xref.xtop1.rr1": 3e-6,
     "n.xdut.xphase.xm1b.xn.nsg13_lv_nmos": 1e-6,
@@ -78,3 +79,15 @@ def test_missing_or_garbled_noise_fails(tmp_path):
     assert main(["noise", "--dir", str(tmp_path)]) == 1
     (tmp_path / "noise_sample.txt").write_text("inoise_total = 1e-4\n")
     assert main(["noise", "--dir", str(tmp_path)]) == 1
+
+
+def test_noise_of_renumbered_devices_prints_no_split(tmp_path, capsys):
+    renumbered = {"n.xcore.m17.nsg13_lv_nmos": 60e-6, "n.xcore.m18.nsg13_lv_nmos": 80e-6}
+    write(tmp_path / "noise_hold.txt", 100e-6, renumbered)
+    write(tmp_path / "noise_sample.txt", 100e-6, renumbered)
+    assert main(["noise", "--dir", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    figures = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in out.splitlines() if " = " in line}
+    assert figures["noise_uv"] == pytest.approx(100 * math.sqrt(2), rel=1e-5)
+    assert "hold_ota_uv" not in figures
+    assert "no split" in out
