@@ -5,10 +5,11 @@ CONFIG := signoff/sample_hold.toml
 
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
+export PYTHON_EXE ?= /opt/eda/bin/python3
 comma := ,
 SHELL := /bin/bash
 
-.PHONY: all setup test pytest blocks signoff spectrum sim crossed fullscale mismatch-corners sfdr-sample clean
+.PHONY: all setup layout test pytest blocks signoff spectrum sim crossed fullscale mismatch-corners sfdr-sample clean
 
 all: test
 
@@ -18,6 +19,14 @@ $(VENV)/.done: requirements.txt
 	touch $@
 
 setup: $(VENV)/.done
+
+# Drawn core, built from its script; the GDS is never committed
+GDS := build/layout/core.gds
+$(GDS): layout/core.py
+	mkdir -p $(dir $@)
+	$(PYTHON_EXE) layout/core.py $@
+
+layout: $(GDS)
 
 # Each test stage prints its own time: $(call timed,NAME,COMMAND)
 timed = @start=$$(date +%s); $(2); status=$$?; \
@@ -32,7 +41,7 @@ blocks: setup
 
 # Whole sign-off run of every configuration, each timed
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-signoff: setup
+signoff: setup layout
 	@status=0; for config in $(CONFIGS); do \
 		start=$$(date +%s); \
 		PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run $$config || status=1; \
@@ -53,7 +62,7 @@ spectrum: setup
 # One bench at one corner while designing: make sim BENCH=function CORNER=tt
 BENCH ?= function
 CORNER ?= tt
-sim: setup
+sim: setup layout
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # RUNS OUTSIDE CI

@@ -3,9 +3,11 @@ Design review
 
 The plan was reviewed before design work by reading and hand calculation, one pass for each kind of
 failure (ordinary operation; limits, errors and mode changes; budgets) and one for faults of any
-kind. A second reading of the plan and the specification added the cases S1 and S2. Every fix below
-is in the design. The last column names the bench or run that covers the case; the datasheet gives
-the figures and the runs that made them.
+kind. A second reading of the plan and the specification added the cases S1 and S2. The first
+circuit was then read deck by deck with extra runs on a copy (C1 to C8), and the revised plan with
+the drawn core, the control logic and the model was read against timed runs on a copy (R11 to R15).
+The last column names the bench or run that covers the case; the datasheet gives the figures and the
+runs that made them.
 
 .. list-table::
    :header-rows: 1
@@ -107,3 +109,105 @@ the figures and the runs that made them.
      - ``settling`` bench, four cases. A one-off run of this deck at tt (schematic) with the
        friendly order, each load already at its final value, read at most 0.0009% against 0.0061%
        with the worst-load order.
+   * - C1
+     - The channel offset difference reached 2.27 mV in the worst of 20 mismatch samples at tt, an
+       fs/2 spur of -49 dBc that no row judged. The channel charge of the PMOS summing-node switches
+       and the kick of the output switches were handed from one channel to the other through the
+       summing nodes, which are never reset.
+     - high
+     - Boosted NMOS pairs for the summing-node and top-plate switches, about a third of the channel
+       charge for the same resistance. The loop opens 2.8 ns to 4.8 ns after the sampling edge, so the
+       closed loop absorbs the output switch kick. Flip-around switches open 0.15 ns after the
+       summing-node switches. Output switch discharge path four times stronger. Worst of 20 samples
+       at tt now 214 uV (fs/2 spur -69.5 dBc), schematic.
+     - ``nyquist_spur`` row (``mismatch.nyquist_dbc``, 20 samples at tt); ``make sfdr-sample`` runs
+       the sfdr bench with the worst sample
+   * - C2
+     - The OTA output stack sat 25 mV in triode at the 0.225 V peaks at ss_hot, A0 there fell to
+       40 dB and SFDR to 68.6 dB. Full scale was never run.
+     - high
+     - PMOS sources widened to 900 um and cascodes to 600 um, cascode gate diodes resized to split
+       the headroom. Worst margin over the locked and crossed corners 29.5 mV (fs_hot), SFDR at ss_hot
+       82.4 dB on the schematic.
+     - ``ota_gain`` at every corner and at the crossed corners (``make crossed``); ``sfdr`` row on the
+       extracted core; ``make fullscale`` at ss_hot and ss_cold
+   * - C3
+     - The divider holds phi1 under reset, so one CMFB bank is never refreshed, channel A's outputs are
+       never connected and channel B holds without having sampled. Released at 1.0 us, the output
+       common mode at 1.5 us missed its 10 mV limit (11.9 mV at tt).
+     - medium
+     - The CMFB gets its own phase lines, which swap on every clk edge under reset. Both output
+       switches are closed under reset, and small PMOS clamps hold the top plates at vcmi. The refresh
+       banks grew to 200 fF (refresh ratio 0.5).
+     - ``startup`` runs a release at 195 ns and one at 1.0 us and reports the worse (``startup_cm``
+       row); late release 0.01 mV at tt and 4.1 mV at ss_cold, schematic
+   * - C4
+     - Phase margin was read only with channel B holding mid-scale, where the OTA is healthiest.
+     - medium
+     - The stability bench also holds the +0.45 V peak and prints the worse of the two cases.
+     - ``phase_margin`` and ``cmfb_margin`` rows on the extracted core
+   * - C5
+     - A tail with a 30 ns to 60 ns time constant set the settling figure (0.030% at 40 ns at
+       ss_hot). At every hold start the folding node kicked vbpc and vbp, which recovered through
+       10 uA branches.
+     - high
+     - vbp and vbpc branches at 70 uA and 40 uA mirrored from a quiet reference node, and vbn with
+       its own 60 uA diode. Every bias line recovers within 10 ns. The ota_loop bench read its final
+       value inside a CMFB refresh glitch and now reads clear of it.
+     - ``settling`` row on the extracted core; ``ota_loop`` block bench
+   * - C6
+     - With the old tail, a 5.5% slower loop on the extracted core would fail the settling row at
+       ss_hot.
+     - medium
+     - As C5. Routing of the drawn core shields the bias and reference lines from the phase lines,
+       whose coupling into vbn had brought the tail back on the first extraction.
+     - ``settling`` row on the extracted core; the datasheet shows the settling error against time
+       at ss_hot
+   * - C7
+     - The non-overlap gap was 0.51 ns at ff_cold and 1.04 ns at ss_cold, and phi1b and phi2b were
+       never read.
+     - low
+     - The gap delay starts at the predrivers, and its capacitor is an NMOS gate, whose delay spreads
+       less over the corners than a MIM and gate delays. Gap 0.54 ns to 0.94 ns on all four lines at
+       the locked and crossed corners.
+     - ``phase_gap_min`` and ``phase_gap_max`` rows on ``phase_timing``, with the planted
+       ``gap_resistor`` fault
+   * - C8
+     - ``analyze_tone`` took the tone's bin from a fixed cycle count and never checked it, so a 63-cycle
+       record read as 31 cycles printed an SFDR of -139 dB and passed.
+     - medium
+     - The record's cycle count and length come from the bench's post command, and a record whose
+       largest bin is not the named one fails.
+     - pytest cases ``test_tone_outside_the_named_bin_is_refused`` and
+       ``test_sfdr_refuses_a_record_read_with_the_wrong_cycle_count``
+   * - R11
+     - The control gates triple the time of every whole-circuit run, and Yosys writes their SPICE in
+       its own pin order without supplies.
+     - high
+     - sample_hold_analog without the gates for every deck but function; gate-level SPICE in the
+       kit's pin order.
+     - not built yet; listed as pending with the control logic
+   * - R12
+     - No model run fits one CPU minute when it is fed by whole-circuit decks.
+     - high
+     - Block runs of the hold loop alone from a tied operating point, and a 150 ns transient for skew,
+       gain and offset difference.
+     - not built yet; listed as pending with the model
+   * - R13
+     - The model's noise makes the agreement row fail at tt, since ngspice transients are noiseless.
+     - high
+     - The agreement run switches the model's noise off and says so.
+     - not built yet; listed as pending with the model
+   * - R14
+     - The reset synchroniser moves every deck's timing by two periods.
+     - high
+     - Every deck's stimulus is timed from the divider release.
+     - not built yet; listed as pending with the control logic
+   * - R15
+     - signoff renames the inner nets of an extracted cell only where the cell is instanced at the
+       deck's top level, and ngspice silently makes a new node for a stale name, so the noise ties
+       would hold nothing on the extracted core.
+     - medium
+     - The stability and noise decks instance core at their top level and share one tie include.
+       A tied node whose transient never leaves 0 V fails the deck.
+     - ``noise``, ``phase_margin`` and ``cmfb_margin`` rows on the extracted core

@@ -31,3 +31,7 @@ With rst_n held until 1.0 us, the start-up bench at tt read 11.9 mV of output co
 ## Output switch enables in the wrong order
 
 The separate output switch enables first came from a NAND and an inverter, so the active-high enable led. The held output common mode at tt moved from 0.606 V to 0.581 V. At turn-on the bootstrap's assist device (gate on the enable) and its bottom-plate pull-down (gate on the inverted enable) conducted together for a gate delay and bled the OTA output to ground at every hold start. The inverted enable now comes from a NOR of the advanced phase and reset, one stage ahead of the enable, as phi2eb leads phi2e.
+
+## Reference ladder loaded by the boosted pairs
+
+After the channels got boosted NMOS top-plate and summing-node pairs, the start-up bench at tt settled with vocm at 0.548 V and the output common mode at 0.539 V, against 0.600 V before. The pairs lift their boost capacitors from vcmi, so every phase draws about 16 uA on average from the ladder, whose Thevenin resistance at vcmi was 4.8 kohm. That pulled vcmi down by about 77 mV and vocm by 52 mV, and left the OTA output stack with less headroom at the low peak. The ladder now runs at 400 uA (ten 300 ohm units), which leaves a drop of a few millivolts and settles in under 3 ns.
