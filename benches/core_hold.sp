@@ -10,17 +10,27 @@ xbias iref vbn vbnc vbp vbpc vdd 0 bias
 xref vocm vcmi vdd 0 reference
 
 * PHASES
-* 100 ns cycle, 200 ps edges behind 100 ohm. phi1e falls at 50.05 ns (channel A samples), phi1 0.3 ns
-* later, phi2 rises after a 0.5 ns gap. phi2e falls at 100.05 ns, which samples channel B and opens
-* channel A's output switches.
-vphi1 sphi1 0 pulse(0 {vdd} 1.05n 200p 200p 49.1n 100n)
-vphi1b sphi1b 0 pulse({vdd} 0 1.05n 200p 200p 49.1n 100n)
-vphi1e sphi1e 0 pulse(0 {vdd} 1.05n 200p 200p 48.8n 100n)
-vphi1eb sphi1eb 0 pulse({vdd} 0 1.05n 200p 200p 48.8n 100n)
-vphi2 sphi2 0 pulse(0 {vdd} 51.05n 200p 200p 49.1n 100n)
-vphi2b sphi2b 0 pulse({vdd} 0 51.05n 200p 200p 49.1n 100n)
-vphi2e sphi2e 0 pulse(0 {vdd} 51.05n 200p 200p 48.8n 100n)
-vphi2eb sphi2eb 0 pulse({vdd} 0 51.05n 200p 200p 48.8n 100n)
+* 100 ns cycle, 200 ps edges behind 100 ohm. phi1e falls at 50.05 ns (channel A samples) and opens
+* channel B's output switches, phi1 3.6 ns later as the phase generator does at tt, and phi2 rises
+* 0.7 ns after that. phi2e falls at 100.05 ns, which samples channel B and opens channel A's output
+* switches. The CMFB banks follow phi1 and phi2, and the reset clamps stay off.
+vphi1 sphi1 0 pulse(0 {vdd} 4.35n 200p 200p 49.1n 100n)
+vphi1b sphi1b 0 pulse({vdd} 0 4.35n 200p 200p 49.1n 100n)
+vphi1e sphi1e 0 pulse(0 {vdd} 4.35n 200p 200p 45.5n 100n)
+vphi1eb sphi1eb 0 pulse({vdd} 0 4.35n 200p 200p 45.5n 100n)
+vphi2 sphi2 0 pulse(0 {vdd} 54.35n 200p 200p 49.1n 100n)
+vphi2b sphi2b 0 pulse({vdd} 0 54.35n 200p 200p 49.1n 100n)
+vphi2e sphi2e 0 pulse(0 {vdd} 54.35n 200p 200p 45.5n 100n)
+vphi2eb sphi2eb 0 pulse({vdd} 0 54.35n 200p 200p 45.5n 100n)
+vcmfb1 scmfb1 0 pulse(0 {vdd} 4.35n 200p 200p 49.1n 100n)
+vcmfb1b scmfb1b 0 pulse({vdd} 0 4.35n 200p 200p 49.1n 100n)
+vcmfb2 scmfb2 0 pulse(0 {vdd} 54.35n 200p 200p 49.1n 100n)
+vcmfb2b scmfb2b 0 pulse({vdd} 0 54.35n 200p 200p 49.1n 100n)
+voutaen soutaen 0 pulse(0 {vdd} 54.35n 200p 200p 45.5n 100n)
+voutaenb soutaenb 0 pulse({vdd} 0 54.35n 200p 200p 45.5n 100n)
+voutben soutben 0 pulse(0 {vdd} 4.35n 200p 200p 45.5n 100n)
+voutbenb soutbenb 0 pulse({vdd} 0 4.35n 200p 200p 45.5n 100n)
+vclampb sclampb 0 {vdd}
 rphi1 sphi1 phi1 100
 rphi1b sphi1b phi1b 100
 rphi1e sphi1e phi1e 100
@@ -29,6 +39,15 @@ rphi2 sphi2 phi2 100
 rphi2b sphi2b phi2b 100
 rphi2e sphi2e phi2e 100
 rphi2eb sphi2eb phi2eb 100
+rcmfb1 scmfb1 cmfb1 100
+rcmfb1b scmfb1b cmfb1b 100
+rcmfb2 scmfb2 cmfb2 100
+rcmfb2b scmfb2b cmfb2b 100
+routaen soutaen outa_en 100
+routaenb soutaenb outa_enb 100
+routben soutben outb_en 100
+routbenb soutbenb outb_enb 100
+rclampb sclampb clampb 100
 
 * INPUT
 * One level per sampling instant, changed 5 ns after it. Both channels see both ends of the swing.
@@ -40,6 +59,7 @@ xbuf sig vinp vinn sensor_buffer
 * CORE
 * The loop ports are joined here as one level up joins them
 xdut vinp vinn vcmi vocm vbn vbnc vbp vbpc phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb
++ cmfb1 cmfb1b cmfb2 cmfb2b outa_en outa_enb outb_en outb_enb clampb
 + outap outan outbp outbn sump sumn sumn sump vcmfb vcmfb vdd 0 core
 xloada outap outan 0 adc_load
 xloadb outbp outbn 0 adc_load

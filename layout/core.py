@@ -13,26 +13,31 @@ import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 OTA = {
     "input": (100, 0.25, 10),
     "tail": (588, 1, 42),
-    "source": (600, 0.5, 60),
-    "cascode": (400, 0.5, 40),
+    "source": (900, 0.5, 90),
+    "cascode": (600, 0.5, 60),
     "ncascode": (300, 1, 30),
     "sink": (294, 1, 21),
 }
 INPUT_DUMMY = (10, 0.25, 1)
 CMFB = {
     "sense": 11.5,
-    "refresh": 7.3,
+    "refresh": 11.5,
     "gate_n": (1, 0.13, 1),
     "gate_p": (2, 0.13, 1),
 }
-BOOTSTRAP = {  # main width, main fingers, boost capacitor side, helper width
-    "input": (30, 6, 26, 4),
-    "flip": (16, 4, 20, 2),
-    "output": (4, 2, 12, 1),
+BOOTSTRAP = {  # main width, main fingers, boost capacitor side, helper width, discharge scale
+    "input": (30, 6, 26, 4, 1),
+    "flip": (16, 4, 20, 2, 1),
+    "output": (4, 2, 12, 1, 4),
+}
+PAIR = {  # main width, main fingers, boost capacitor side, helper width
+    "top": (13, 2, 18, 4),
+    "summing": (9, 2, 16, 4),
 }
 CHANNEL = {
-    "top": (40, 0.13, 8),
-    "sum": (48, 0.13, 8),
+    "clamp": (2, 0.13, 1),
+    "delay_n": (1, 0.26, 1),
+    "delay_p": (2, 0.26, 1),
     "unit": 11.11,
     "units": 16,
     "hold": 31.5,
@@ -42,6 +47,7 @@ RELEASE_WIDTH = 1
 BLOCK_WIDTH = 1
 
 PORTS = ("vinp vinn vcmi vocm vbn vbnc vbp vbpc phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb "
+         "cmfb1 cmfb1b cmfb2 cmfb2b outa_en outa_enb outb_en outb_enb clampb "
          "outap outan outbp outbn sump sumn ota_inp ota_inn vcmfb ota_cmfb vdd vss").split()
 
 # LAYERS
@@ -69,8 +75,11 @@ SENSITIVE = ("ota", "sum", "vin", "out", "a_top", "b_top", "a_bottom", "b_bottom
 SHIELD, VSS = "shield", "vss trunk"
 
 
+PHASES = ("phi", "cmfb1", "cmfb2", "clampb")
+
+
 def shielded(net):
-    return net.startswith(SENSITIVE)
+    return net.startswith(SENSITIVE) and not net.endswith(("_en", "_enb"))
 
 
 def mirror(net):
@@ -353,7 +362,7 @@ class CapArray(Element):
 # CIRCUIT
 
 def bootstrap(layout, name, size, source, out, en, enb):
-    wsw, ngsw, wboost, whelp = size
+    wsw, ngsw, wboost, whelp, discharge = size
     gate, top, bottom, passing, middle = (f"{name}_{node}" for node in ("gate", "top", "bottom", "pass", "middle"))
     s = SWITCH_LENGTH
     # Order keeps the boosted gate and the capacitor top plate short, since their load costs boost.
@@ -366,9 +375,34 @@ def bootstrap(layout, name, size, source, out, en, enb):
     parts += mos(layout, "pmos", (whelp, s, 1), top, gate, "vdd", top)                  # recharge
     parts += mos(layout, "nmos", (2 * whelp, s, 1), source, gate, bottom, "vss")        # follow
     parts += mos(layout, "nmos", (wsw, s, ngsw), source, gate, out, "vss")              # switch
+    parts += mos(layout, "nmos", (discharge * whelp, s, 1), gate, "vdd", middle, "vss")            # cascode
+    parts += mos(layout, "nmos", (discharge * whelp / 4, s, 1), middle, enb, "vss", "vss")         # discharge
+    return parts
+
+
+def boosted_pair(layout, name, size, ap, bp, an, bn, ref, en, enb):
+    wsw, ngsw, wboost, whelp = size
+    gate, top, bottom, passing, middle = (f"{name}_{node}" for node in ("gate", "top", "bottom", "pass", "middle"))
+    s = SWITCH_LENGTH
+    # Same order as the bootstrapped switch, with both mains between the follow and cascode devices.
+    parts = mos(layout, "nmos", (2 * whelp, s, 1), bottom, enb, "vss", "vss")           # ground
+    parts += mos(layout, "nmos", (whelp / 4, s, 1), ref, en, bottom, "vss")             # assist
+    parts += mos(layout, "nmos", (RELEASE_WIDTH, s, 1), passing, en, bottom, "vss")     # release
+    parts += mos(layout, "pmos", (BLOCK_WIDTH, s, 1), passing, en, "vdd", "vdd")        # block
+    parts.append(Cap(layout, wboost, top, bottom))
+    parts += mos(layout, "pmos", (whelp, s, 1), gate, passing, top, top)                # pass
+    parts += mos(layout, "pmos", (whelp, s, 1), top, gate, "vdd", top)                  # recharge
+    parts += mos(layout, "nmos", (2 * whelp, s, 1), ref, gate, bottom, "vss")           # follow
+    parts += mos(layout, "nmos", (wsw, s, ngsw), ap, gate, bp, "vss")                   # p side
+    parts += mos(layout, "nmos", (wsw, s, ngsw), an, gate, bn, "vss")                   # n side
     parts += mos(layout, "nmos", (whelp, s, 1), gate, "vdd", middle, "vss")             # cascode
     parts += mos(layout, "nmos", (whelp / 4, s, 1), middle, enb, "vss", "vss")          # discharge
     return parts
+
+
+def inverter(layout, source, out):
+    return (mos(layout, "nmos", CHANNEL["delay_n"], out, source, "vss", "vss")
+            + mos(layout, "pmos", CHANNEL["delay_p"], out, source, "vdd", "vdd"))
 
 
 def cmfb_gate(layout, a, b, en, enb):
@@ -378,8 +412,8 @@ def cmfb_gate(layout, a, b, en, enb):
 
 def channel_phases(name):
     if name == "a":
-        return "phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb".split()
-    return "phi2 phi2b phi2e phi2eb phi1 phi1b phi1e phi1eb".split()
+        return "phi1 phi1b phi1e phi1eb phi2 phi2b outa_en outa_enb".split()
+    return "phi2 phi2b phi2e phi2eb phi1 phi1b outb_en outb_enb".split()
 
 
 def rows_of(layout):
@@ -389,6 +423,7 @@ def rows_of(layout):
         trk, trkb, trke, trkeb, hld, hldb, hlde, hldeb = channel_phases(name)
         nets = {pol: (f"{name}_top{pol}", f"{name}_bottom{pol}", f"out{name}{pol}", f"vin{pol}",
                       "otap" if pol == "p" else "otan", "sump" if pol == "p" else "sumn") for pol in "pn"}
+        flip_en, flip_enb = f"{name}_flip_en", f"{name}_flip_enb"
         boot = {}
         for kind in ("input", "flip", "output"):
             boot[kind] = []
@@ -397,24 +432,25 @@ def rows_of(layout):
                 if kind == "input":
                     args = (vin, bottom, trk, trkb)
                 elif kind == "flip":
-                    args = (ota, bottom, hld, hldb)
+                    args = (ota, bottom, flip_en, flip_enb)
                 else:
                     args = (ota, out, hlde, hldeb)
                 boot[kind] += bootstrap(layout, f"{name}_{kind}{pol}", BOOTSTRAP[kind], *args)
-        switches = []
-        for pol in "pn":
-            top, bottom, out, vin, ota, summing = nets[pol]
-            switches += mos(layout, "pmos", CHANNEL["top"], top, trkeb, "vcmi", "vdd")
-            switches += mos(layout, "pmos", CHANNEL["sum"], top, hldb, summing, "vdd")
+        topp, topn = nets["p"][0], nets["n"][0]
+        plates = boosted_pair(layout, f"{name}_plates", PAIR["top"], topp, "vcmi", topn, "vcmi", "vcmi", trke, trkeb)
+        for top in (topp, topn):
+            plates += mos(layout, "pmos", CHANNEL["clamp"], top, "clampb", "vcmi", "vdd")
+        summing = boosted_pair(layout, f"{name}_summing", PAIR["summing"], topp, "sump", topn, "sumn", "vcmi", hld, hldb)
+        delay = inverter(layout, hld, flip_enb) + inverter(layout, flip_enb, flip_en)
         holds = [Cap(layout, CHANNEL["hold"], nets[pol][2], "vss") for pol in "pn"]
-        side[name] = {"input": boot["input"], "flip": boot["flip"], "output": boot["output"],
-                      "switches": switches, "holds": holds}
+        side[name] = {"input": boot["input"], "flip": delay + boot["flip"] + summing, "output": boot["output"],
+                      "switches": plates, "holds": holds}
 
     # CMFB
     cmfb_caps = [Cap(layout, CMFB["sense"], "otap", "vcmfb"), Cap(layout, CMFB["sense"], "otan", "vcmfb")]
     gates = []
-    for bank, (charge, chargeb, share, shareb) in (("a", ("phi1", "phi1b", "phi2", "phi2b")),
-                                                    ("b", ("phi2", "phi2b", "phi1", "phi1b"))):
+    for bank, (charge, chargeb, share, shareb) in (("a", ("cmfb1", "cmfb1b", "cmfb2", "cmfb2b")),
+                                                    ("b", ("cmfb2", "cmfb2b", "cmfb1", "cmfb1b"))):
         for pol, ota in (("p", "otap"), ("n", "otan")):
             top, bottom = f"cmfb_top{bank}{pol}", f"cmfb_bot{bank}{pol}"
             cmfb_caps.append(Cap(layout, CMFB["refresh"], top, bottom))
@@ -541,7 +577,7 @@ def draw_core(layout, top):
     for net in trunk_nets:
         if mirror(net):
             sides = ["right" if net.startswith(("b_", "outb")) else "left"]
-        elif net.startswith("phi"):
+        elif net.startswith(PHASES):
             sides = ["left", "right"]   # equal phase-line loads for both channels
         else:
             sides = ["right" if net == "otan" else "left"]   # the OTA's n half is drawn on the right
