@@ -443,8 +443,8 @@ def rows_of(layout):
         summing = boosted_pair(layout, f"{name}_summing", PAIR["summing"], topp, "sump", topn, "sumn", "vcmi", hld, hldb)
         delay = inverter(layout, hld, flip_enb) + inverter(layout, flip_enb, flip_en)
         holds = [Cap(layout, CHANNEL["hold"], nets[pol][2], "vss") for pol in "pn"]
-        side[name] = {"input": boot["input"], "flip": delay + boot["flip"] + summing, "output": boot["output"],
-                      "switches": plates, "holds": holds}
+        side[name] = {"input": boot["input"], "flip": delay + boot["flip"], "output": boot["output"],
+                      "switches": plates + summing, "holds": holds}
 
     # CMFB
     cmfb_caps = [Cap(layout, CMFB["sense"], "otap", "vcmfb"), Cap(layout, CMFB["sense"], "otan", "vcmfb")]
@@ -482,12 +482,13 @@ def rows_of(layout):
                 + mos(layout, "pmos", OTA["source"], "foldn", "vbp", "vdd", "vdd"))
 
     columns = [(f"{name}_top{pol}", f"{name}_bottom{pol}") for name, pol in
-               (("a", "p"), ("b", "p"), ("a", "n"), ("b", "n"), ("b", "n"), ("a", "n"), ("b", "p"), ("a", "p"))]
+               (("a", "p"), ("b", "p"), ("b", "n"), ("a", "n"), ("a", "n"), ("b", "n"), ("b", "p"), ("a", "p"))]
     array = CapArray(layout, CHANNEL["unit"], CHANNEL["units"] // 2, columns, "vss")
 
     return [
         (side["a"]["holds"], [array], side["b"]["holds"]),
-        (side["a"]["switches"] + side["a"]["output"], [], side["b"]["switches"] + side["b"]["output"]),
+        (side["a"]["switches"], [], side["b"]["switches"]),
+        (side["a"]["output"], [], side["b"]["output"]),
         (side["a"]["input"], [], side["b"]["input"]),
         (side["a"]["flip"], [], side["b"]["flip"]),
         ([], nmos_row, []),
