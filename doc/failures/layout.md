@@ -30,3 +30,24 @@ At ff_cold channel A's output moved by 3.0 mV in the 0.3 ns between phi2e and ph
 ## Slow settling tail from the bias lines
 
 The whole-circuit settling bench was run on the extracted core from a scratch configuration that lists core with its layout. At ss_cold it gave 0.041% against 0.007% on the schematic, and at tt 0.020% against 0.0067%. The error was a tail of about 0.2 mV that decayed over some 40 ns, positive on channel A and negative on B. Grounded loads of the extracted size on the OTA outputs and fold nodes, on the CMFB nets, on the summing nodes and plates, or on the bias and reference lines each left the schematic between 0.006% and 0.0075% at ss_cold. With every coupling capacitor of the extracted core moved to ground the run gave 0.0054%, and with only the 111 couplings that touch vbn, vbnc, vbp, vbpc, vcmi and vocm moved it gave 0.0093%. The largest of these was 39.5 fF from phi2b to vbn, with no partner on phi1b, so every phi2b edge kicked the tail bias and the CMFB reference, and the bias generator took tens of nanoseconds to recover. The bias and reference lines are now shielded like the held nets, which leaves them coupled only to their own devices (vbn to the tail node, vbnc and vbpc to the cascodes). Settling at ss_cold is now 0.0098%, and core_hold gives 3.3 mV at tt, 4.0 mV at ss_hot and 3.9 mV at ff_cold.
+
+## Switch row too wide after the boosted pairs
+
+The schematic revision replaced the PMOS top-plate and summing-node switches with boosted NMOS pairs and added reset clamps, two delay inverters for the flip-around enables, and ports for the CMFB phases and the output-switch enables. In the first drawing the top-plate pairs and clamps went into the row of the output switches, and the summing-node pairs and inverters into the flip-around row. Those rows grew to 588 um and 644 um, and the core to 311,650 um² from 211,833 um². It passed sign-off, but core_hold gave 1.19 mV on A and 2.00 mV on B at tt, where the schematic gives 1.10 mV and 1.18 mV. The results at the other corners were 1.95 mV and 3.17 mV at ss_hot, 0.91 mV and 1.39 mV at ff_cold.
+
+Channel B's extra error came with an unbalanced coupling in the sampling array. The column order put B's p columns next to A's n columns, with no partner between A's p and B's n columns:
+
+| Nets | Coupling | Mirror pair |
+|---|---|---|
+| a top n, b top p | 5.8 fF | 0.09 fF |
+| a bottom n, b bottom p | 3.3 fF | 0.09 fF |
+
+When one channel returns its top plates to vcmi, they jump in common mode, and such a coupling turns the jump into a differential kick on the other channel. The columns are now ordered a_p, b_p, b_n, a_n and mirrored, so each channel's plates face only the other channel's plates of the same side. Channel B's own p and n plates now face each other (6.2 fF on the top plates), which acts on both sides alike. The switch row was also split in two, with the top-plate pairs, clamps and summing-node pairs next to the array and the output switches above them. The widest row is now 444 um, the area 238,184 um², and the total wiring capacitance 8,025 fF against 9,717 fF. Both changes went into one run, so their shares of the result are not separated:
+
+| Corner | A, drawn | B, drawn | A, schematic | B, schematic |
+|---|---|---|---|---|
+| tt | 1.38 mV | 1.66 mV | 1.10 mV | 1.18 mV |
+| ss_hot | 2.46 mV | 2.62 mV | 1.77 mV | 1.93 mV |
+| ff_cold | 0.72 mV | 1.35 mV | 0.79 mV | 0.89 mV |
+
+Some p and n differences are still left. Channel A's p plates lie in the outer columns beside the dummy ring (128 fF to vss on the top plate against 110 fF on the n side). The held outputs carry 91 fF on p and 63 fF on n, because the p trunk lies further out, and otan carries 524 fF against 476 fF on otap.
