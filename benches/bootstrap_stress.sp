@@ -1,5 +1,7 @@
 Bootstrap device stress over two cycles
 .include $ROOT/benches/bench_models.sp
+.include $ROOT/design/channel.sp
+.include $ROOT/design/bootstrap_switch.sp
 
 * SUPPLY AND PHASES
 vsupply vdd 0 {vdd}

@@ -1,5 +1,7 @@
 One channel tracking and holding DC levels and a sine
 .include $ROOT/benches/bench_models.sp
+.include $ROOT/design/channel.sp
+.include $ROOT/design/bootstrap_switch.sp
 .option rshunt=1e12
 
 * SUPPLY AND REFERENCE

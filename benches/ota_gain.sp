@@ -1,5 +1,6 @@
 OTA open-loop gain, slew current and output-stack headroom
 .include $ROOT/benches/bench_models.sp
+.include $ROOT/design/ota.sp
 
 * SUPPLIES AND REFERENCES
 vdd vdd 0 {vdd}

@@ -1,5 +1,7 @@
 OTA in flip-around hold feedback, loop gains and step settling
 .include $ROOT/benches/bench_models.sp
+.include $ROOT/design/ota.sp
+.include $ROOT/design/cmfb.sp
 
 * SUPPLIES AND REFERENCES
 vdd vdd 0 {vdd}

@@ -1,5 +1,7 @@
 Switch on-resistance over the signal range
 .include $ROOT/benches/bench_models.sp
+.include $ROOT/design/channel.sp
+.include $ROOT/design/bootstrap_switch.sp
 
 * SUPPLY AND PHASES
 vsupply vdd 0 {vdd}
