@@ -9,7 +9,7 @@ export PYTHON_EXE ?= /opt/eda/bin/python3
 comma := ,
 SHELL := /bin/bash
 
-.PHONY: all setup layout test pytest blocks signoff spectrum sim crossed fullscale mismatch-corners sfdr-sample clean
+.PHONY: all setup layout layout-plot settling-plot test pytest blocks signoff spectrum sim crossed fullscale mismatch-corners sfdr-sample clean
 
 all: test
 
@@ -27,6 +27,14 @@ $(GDS): layout/core.py
 	$(PYTHON_EXE) layout/core.py $@
 
 layout: $(GDS)
+
+# Layout picture for the datasheet
+layout-plot: layout
+	$(PYTHON_EXE) doc/plots/layout.py $(GDS) doc/plots/layout.png
+
+# Settling error against time from a settling run: make settling-plot TABLE=.../settling.txt
+settling-plot: setup
+	PYTHONPATH=$(CURDIR) $(PYTHON) doc/plots/settling.py $(TABLE) doc/plots/settling_ss_hot.png
 
 # Each test stage prints its own time: $(call timed,NAME,COMMAND)
 timed = @start=$$(date +%s); $(2); status=$$?; \

@@ -120,8 +120,8 @@ runs that made them.
        closed loop absorbs the output switch kick. Flip-around switches open 0.15 ns after the
        summing-node switches. Output switch discharge path four times stronger. Worst of 20 samples
        at tt now 214 uV (fs/2 spur -69.5 dBc), schematic.
-     - ``nyquist_spur`` row (``mismatch.nyquist_dbc``, 20 samples at tt); ``make sfdr-sample`` runs
-       the sfdr bench with the worst sample
+     - ``nyquist_spur`` row (``mismatch.nyquist_dbc``, 20 samples at tt). ``make sfdr-sample`` runs
+       the sfdr bench with the worst sample, and has not been run yet
    * - C2
      - The OTA output stack sat 25 mV in triode at the 0.225 V peaks at ss_hot, A0 there fell to
        40 dB and SFDR to 68.6 dB. Full scale was never run.
