@@ -9,7 +9,7 @@ export PYTHON_EXE ?= /opt/eda/bin/python3
 comma := ,
 SHELL := /bin/bash
 
-.PHONY: all setup layout layout-plot settling-plot test pytest blocks signoff spectrum sim crossed fullscale mismatch-corners sfdr-sample clean
+.PHONY: all setup layout extracted layout-plot settling-plot test pytest blocks signoff spectrum sim crossed fullscale mismatch-corners sfdr-sample clean
 
 all: test
 
@@ -27,6 +27,14 @@ $(GDS): layout/core.py
 	$(PYTHON_EXE) layout/core.py $@
 
 layout: $(GDS)
+
+# Extracted core for the whole-circuit benches, fingers merged
+EXTRACTED := build/extracted/core_merged.spice
+$(EXTRACTED): $(GDS) layout/merge_parallel.py $(wildcard design/*.sp)
+	signoff extract signoff/core.toml core
+	python3 layout/merge_parallel.py build/extracted/core.spice $@
+
+extracted: $(EXTRACTED)
 
 # Layout picture for the datasheet
 layout-plot: layout
@@ -49,7 +57,7 @@ blocks: setup
 
 # Whole sign-off run of every configuration, each timed
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-signoff: setup layout
+signoff: setup extracted
 	@status=0; for config in $(CONFIGS); do \
 		start=$$(date +%s); \
 		PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run $$config || status=1; \
@@ -70,7 +78,7 @@ spectrum: setup
 # One bench at one corner while designing: make sim BENCH=function CORNER=tt
 BENCH ?= function
 CORNER ?= tt
-sim: setup layout
+sim: setup extracted
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # RUNS OUTSIDE CI
