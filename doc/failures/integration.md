@@ -35,3 +35,7 @@ The separate output switch enables first came from a NAND and an inverter, so th
 ## Reference ladder loaded by the boosted pairs
 
 After the channels got boosted NMOS top-plate and summing-node pairs, the start-up bench at tt settled with vocm at 0.548 V and the output common mode at 0.539 V, against 0.600 V before. The pairs lift their boost capacitors from vcmi, so every phase draws about 16 uA on average from the ladder, whose Thevenin resistance at vcmi was 4.8 kohm. That pulled vcmi down by about 77 mV and vocm by 52 mV, and left the OTA output stack with less headroom at the low peak. The ladder now runs at 400 uA (ten 300 ohm units), which leaves a drop of a few millivolts and settles in under 3 ns.
+
+## Extracted core too slow for CI
+
+With the drawn core listed by its layout, the function bench at tt ran 3.5 to 4 times as long as on the schematic, and the whole sign-off run would have taken about 140 minutes against CI's 120. Magic extracts every finger of a multi-finger PCell as its own device, so the core had 718 MOS instances where the schematic has about 150. layout/merge_parallel.py merges devices whose nets and every parameter are equal into one instance with m, which ngspice evaluates once. The merged netlist gave the same function error at tt as the finger-by-finger one (1.6339 mV against 1.6337 mV) in half the time, and the benches now simulate it through the cell's extracted key.
