@@ -361,30 +361,11 @@ class CapArray(Element):
 
 # CIRCUIT
 
-def bootstrap(layout, name, size, source, out, en, enb):
-    wsw, ngsw, wboost, whelp, discharge = size
+def boosted(layout, name, wboost, whelp, ref, en, enb, mains, discharge=1):
+    """Devices of a boosted switch around its gate; mains(gate) gives the switch devices."""
     gate, top, bottom, passing, middle = (f"{name}_{node}" for node in ("gate", "top", "bottom", "pass", "middle"))
     s = SWITCH_LENGTH
     # Order keeps the boosted gate and the capacitor top plate short, since their load costs boost.
-    parts = mos(layout, "nmos", (2 * whelp, s, 1), bottom, enb, "vss", "vss")           # ground
-    parts += mos(layout, "nmos", (whelp / 4, s, 1), source, en, bottom, "vss")          # assist
-    parts += mos(layout, "nmos", (RELEASE_WIDTH, s, 1), passing, en, bottom, "vss")     # release
-    parts += mos(layout, "pmos", (BLOCK_WIDTH, s, 1), passing, en, "vdd", "vdd")        # block
-    parts.append(Cap(layout, wboost, top, bottom))
-    parts += mos(layout, "pmos", (whelp, s, 1), gate, passing, top, top)                # pass
-    parts += mos(layout, "pmos", (whelp, s, 1), top, gate, "vdd", top)                  # recharge
-    parts += mos(layout, "nmos", (2 * whelp, s, 1), source, gate, bottom, "vss")        # follow
-    parts += mos(layout, "nmos", (wsw, s, ngsw), source, gate, out, "vss")              # switch
-    parts += mos(layout, "nmos", (discharge * whelp, s, 1), gate, "vdd", middle, "vss")            # cascode
-    parts += mos(layout, "nmos", (discharge * whelp / 4, s, 1), middle, enb, "vss", "vss")         # discharge
-    return parts
-
-
-def boosted_pair(layout, name, size, ap, bp, an, bn, ref, en, enb):
-    wsw, ngsw, wboost, whelp = size
-    gate, top, bottom, passing, middle = (f"{name}_{node}" for node in ("gate", "top", "bottom", "pass", "middle"))
-    s = SWITCH_LENGTH
-    # Same order as the bootstrapped switch, with both mains between the follow and cascode devices.
     parts = mos(layout, "nmos", (2 * whelp, s, 1), bottom, enb, "vss", "vss")           # ground
     parts += mos(layout, "nmos", (whelp / 4, s, 1), ref, en, bottom, "vss")             # assist
     parts += mos(layout, "nmos", (RELEASE_WIDTH, s, 1), passing, en, bottom, "vss")     # release
@@ -393,11 +374,23 @@ def boosted_pair(layout, name, size, ap, bp, an, bn, ref, en, enb):
     parts += mos(layout, "pmos", (whelp, s, 1), gate, passing, top, top)                # pass
     parts += mos(layout, "pmos", (whelp, s, 1), top, gate, "vdd", top)                  # recharge
     parts += mos(layout, "nmos", (2 * whelp, s, 1), ref, gate, bottom, "vss")           # follow
-    parts += mos(layout, "nmos", (wsw, s, ngsw), ap, gate, bp, "vss")                   # p side
-    parts += mos(layout, "nmos", (wsw, s, ngsw), an, gate, bn, "vss")                   # n side
-    parts += mos(layout, "nmos", (whelp, s, 1), gate, "vdd", middle, "vss")             # cascode
-    parts += mos(layout, "nmos", (whelp / 4, s, 1), middle, enb, "vss", "vss")          # discharge
+    parts += mains(gate)
+    parts += mos(layout, "nmos", (discharge * whelp, s, 1), gate, "vdd", middle, "vss")            # cascode
+    parts += mos(layout, "nmos", (discharge * whelp / 4, s, 1), middle, enb, "vss", "vss")         # discharge
     return parts
+
+
+def bootstrap(layout, name, size, source, out, en, enb):
+    wsw, ngsw, wboost, whelp, discharge = size
+    switch = lambda gate: mos(layout, "nmos", (wsw, SWITCH_LENGTH, ngsw), source, gate, out, "vss")
+    return boosted(layout, name, wboost, whelp, source, en, enb, switch, discharge)
+
+
+def boosted_pair(layout, name, size, ap, bp, an, bn, ref, en, enb):
+    wsw, ngsw, wboost, whelp = size
+    sides = lambda gate: (mos(layout, "nmos", (wsw, SWITCH_LENGTH, ngsw), ap, gate, bp, "vss")
+                          + mos(layout, "nmos", (wsw, SWITCH_LENGTH, ngsw), an, gate, bn, "vss"))
+    return boosted(layout, name, wboost, whelp, ref, en, enb, sides)
 
 
 def inverter(layout, source, out):
