@@ -119,7 +119,8 @@ runs that made them.
        charge for the same resistance. The loop opens 2.8 ns to 4.8 ns after the sampling edge, so the
        closed loop absorbs the output switch kick. Flip-around switches open 0.15 ns after the
        summing-node switches. Output switch discharge path four times stronger. Worst of 20 samples
-       at tt now 214 uV (fs/2 spur -69.5 dBc), schematic.
+       at tt now 214 uV (fs/2 spur -69.5 dBc) on the schematic, and 279 uV (-67.2 dBc) over the 15
+       samples that the extracted sign-off run finished.
      - ``nyquist_spur`` row (``mismatch.nyquist_dbc``, 20 samples at tt). ``make sfdr-sample`` runs
        the sfdr bench with the worst sample, and has not been run yet
    * - C2
@@ -161,8 +162,8 @@ runs that made them.
      - medium
      - As C5. Routing of the drawn core shields the bias and reference lines from the phase lines,
        whose coupling into vbn had brought the tail back on the first extraction.
-     - ``settling`` row on the extracted core; the datasheet shows the settling error against time
-       at ss_hot
+     - ``settling`` row on the extracted core (worst 0.0149% at ss_hot); the datasheet shows the
+       settling error against time at ss_hot
    * - C7
      - The non-overlap gap was 0.51 ns at ff_cold and 1.04 ns at ss_cold, and phi1b and phi2b were
        never read.

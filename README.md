@@ -23,33 +23,36 @@ One fully differential folded-cascode OTA with an NMOS input pair serves both ch
 
 ## Results
 
-Every figure below comes from `signoff run signoff/sample_hold.toml` of 2026-12-19 on the schematic, with the kit's pre-layout junction areas and estimated wire loads. Nothing has been drawn or extracted yet, and the model and the control logic are not built, so the verdict is SIGNOFF OPEN.
+The core (OTA, CMFB and both channels) is drawn by layout/core.py, passes DRC and LVS, and returns to every whole-circuit bench as its extracted netlist. Bias, reference and phase generator are still schematics with estimated wire loads. The figures below are extracted, from the runs of commit 1975554 that the datasheet names: the `signoff run` stage of a CI run on a clean clone (settling, noise, mismatch and signoff/core.toml, which ended SIGNOFF PASS), and `signoff sim` of the same commit for the benches that run did not reach, marked (a) where a row mixes the two. With the model and the control logic not built, the best verdict signoff/sample_hold.toml can give is SIGNOFF OPEN.
 
 | Row | Limit | tt | Worst corner | Bench |
 |---|---|---|---|---|
-| SFDR, 0.9 Vpp at 4.84375 MHz | at least 64 dB | 85.4 dB | 68.6 dB at ss_hot | sfdr |
-| Hold settling error at 40 ns | at most 0.05% | 0.0061% | 0.033% at ss_hot | settling |
-| Output noise, sampling plus hold (.noise estimate) | at most 200 uV | | 145.8 uV at ss_hot | noise |
-| Interleave image spur, worst of 20 mismatch samples | at most -60 dBc | -73.5 dBc | | mismatch |
-| OTA phase margin in hold | at least 60 deg | 80.3 deg | 73.6 deg at ff_cold | stability |
-| CMFB loop margin | at least 55 deg | 110.5 deg | 105.3 deg at ss_cold | stability |
-| Output common mode at 1.5 us | at most 10 mV | 0.14 mV | 0.89 mV at ss_hot | startup |
-| Power at 20 MS/s | at most 3.6 mW | 1.28 mW | | sfdr |
-| Held output against sampled input | at most 5 mV | 2.30 mV | 3.26 mV at ff_cold | function |
-| Model SNDR, model agreement, logic and flow rows | | not built | | |
+| SFDR, 0.9 Vpp at 4.84375 MHz | at least 64 dB | not run | not run | sfdr |
+| Hold settling error at 40 ns | at most 0.05% | 0.01288 % | 0.01489 % at ss_hot | settling |
+| Output noise, sampling plus hold (.noise estimate) | at most 200 uV | judged at ss_hot only | 131.8 uV at ss_hot | noise |
+| OTA phase margin in hold | at least 60 deg | not run | not run | stability |
+| CMFB loop margin | at least 55 deg | not run | not run | stability |
+| Output common mode at 1.5 us | at most 10 mV | not run | not run | startup |
+| Power at 20 MS/s | at most 3.6 mW | not run | not run | sfdr |
+| Held output against sampled input | at most 5 mV | not run | not run | function |
 
-The stretch rows are met at their corners (SFDR 85.4 dB at tt against 70 dB, noise 145.8 uV at ss_hot against 150 uV). The datasheet (doc/datasheet.md) has the figures at every corner, the block benches and the limits of use.
+The datasheet (doc/datasheet.md) has every row at every corner, the mismatch, full-scale and crossed-corner runs, the layout and the limits of use.
 
 ![Output spectrum at tt](doc/plots/spectrum_tt.png)
 
 ## Use
 
-The project needs ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with `venv`, and `signoff`, the sign-off tool that judges every bench against the specification's limits. The last line of a `signoff run` gives the verdict, and only SIGNOFF PASS is signed off. Both commands below make their own Python environment in `build/venv` on a fresh machine.
+The project needs ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT`, KLayout's Python module in `$PYTHON_EXE`, Python 3 with `venv`, and `signoff`, the sign-off tool that judges every bench against the specification's limits. The last line of a `signoff run` gives the verdict, and only SIGNOFF PASS is signed off. Both commands below make their own Python environment in `build/venv` on a fresh machine.
 
 | Command | What it does |
 |---|---|
+| `make layout` | Draws the core into build/layout/core.gds with `$PYTHON_EXE` (a Python with the klayout module) |
 | `make spectrum` | Runs the whole circuit at tt on the sfdr bench, prints its SFDR, SNDR and power, and writes doc/plots/spectrum_tt.png |
-| `make test` | Runs the measurement code's tests, the block benches at every corner, and the whole `signoff run` |
+| `make test` | Runs the measurement code's tests, the block benches at every corner, and `signoff run` on every configuration in signoff/ |
+| `make crossed` | Runs each block's shortest bench at the crossed corners of benches/crossed.toml |
+| `make fullscale` | Runs the sfdr bench with a 1.0 Vpp input at ss_hot and ss_cold |
+| `make mismatch-corners` | Runs the mismatch bench with 20 samples at ss_hot, ss_cold and ff_cold |
+| `make sfdr-sample SAMPLE=N` | Runs the sfdr bench with mismatch samples 1 to N at tt |
 
 While designing, `make sim BENCH=function CORNER=tt` runs one bench at one corner.
 
@@ -57,17 +60,18 @@ While designing, `make sim BENCH=function CORNER=tt` runs one bench at one corne
 
 | Folder | Contents |
 |---|---|
-| design/ | One SPICE subcircuit per block: ota, cmfb, bias, reference, bootstrap_switch, channel, phase_generator, and the levels above them (core, sample_hold) |
+| design/ | One SPICE subcircuit per block: ota, cmfb, bias, reference, bootstrap_switch (with the boosted pair), channel, phase_generator, and the levels above them (core, sample_hold) |
+| layout/ | The klayout.db script that draws the core |
 | benches/ | Plain ngspice decks, the bench-side models (sensor buffer, clock, reset, iref, sub-ADC load) and the block-bench script |
 | measure/ | Python measurement code used by the benches: coherent FFT, held-sample pairing, settling, interleave spurs, noise totals |
-| tests/ | pytest tests of the measurement code |
-| signoff/ | The configuration, the locked limits and the pending list |
+| tests/ | pytest tests of the measurement code, and tests/faults/ with the planted faults' patches |
+| signoff/ | The configurations (sample_hold, and core for the drawn core), the locked limits and the pending list |
 | doc/ | Datasheet, design review table, design failure notes, plots |
 
 ## Open items
 
-`signoff/pending` lists every row and part that is not met or not built, with its reason and best figure, and CI prints it. It includes the layout and extraction of the core, the real-number model, the control logic and its flow, the planted faults, and the plan budgets that the first cut misses (OTA gain and headroom, output pedestal, channel offset difference, non-overlap gap at ss_cold).
+`signoff/pending` lists every row and part that is not met or not built, with its reason and best figure, and CI prints it. It holds the real-number model, the control logic and its flow, their planted faults, and the plan budgets that the circuit still misses (OTA gain and slew, output pedestal, channel offset difference against its 80 uV budget, the R8 cross-check).
 
 ## CI
 
-`.ci/run` checks the tools, makes the Python environment and runs `make test`, printing the time of each stage. On 8 cores, in a fresh clone with an empty HOME, the stages took 16 s (Python environment), 2 s (pytest), 45 s (block benches) and 823 s (`signoff run`), 886 s in all.
+`.ci/run` checks the tools, makes the Python environment and runs `make test`, printing the time of each stage. On 8 cores, in a fresh clone with an empty HOME, the run of 2026-12-20 took 24 s (Python environment), 7 s (pytest), 129 s (block benches) and 324 s (signoff/core.toml). It was stopped 42 minutes into the signoff/sample_hold.toml stage, after its sfdr runs had hit the default 30-minute time-out of a run and with 15 of the 20 mismatch samples done. On the extracted core a whole-circuit run takes about twice as long as on the schematic, and we expect the whole CI to take 80 to 100 minutes, against the plan's 50 to 60 and CI's limit of 120.

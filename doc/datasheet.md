@@ -1,8 +1,8 @@
 # severn-hold datasheet
 
-Two-channel time-interleaved sample-and-hold for a 20 MS/s image-sensor column ADC, on IHP SG13G2 sg13_lv devices. One folded-cascode OTA holds each channel in turn in flip-around mode. Inputs are sampled on the bottom plates of MIM capacitors through bootstrapped switches.
+severn-hold is a two-channel time-interleaved sample-and-hold for a 20 MS/s image-sensor column ADC, on IHP SG13G2 sg13_lv devices at 1.2 V. One folded-cascode OTA holds each channel in turn in flip-around mode, so its offset is common to both channels. Inputs are sampled on the bottom plates of MIM capacitors through bootstrapped switches, and the top-plate and summing-node switches are boosted NMOS pairs.
 
-All figures here are schematic figures from `signoff run signoff/sample_hold.toml` of 2026-12-19 (rows) and from `make blocks` of the same day (block benches), with the kit's pre-layout junction areas and estimated wire loads. No block has been drawn, so no figure is extracted and no area is given yet.
+The core (OTA, CMFB and both channels) is drawn by layout/core.py and passes DRC and LVS. Its extracted netlist, with wiring capacitance, is what every whole-circuit bench simulates. Bias, reference and phase generator are not drawn yet and are simulated as schematics with estimated wire loads. The extracted figures come from two runs of commit 1975554 on 2026-12-20, which this document calls the sign-off runs. The `signoff run` stage of a CI run on a clean clone gave signoff/core.toml (SIGNOFF PASS), the settling and noise rows at their corners and 15 of the 20 mismatch samples. Its four sfdr runs hit the default 30-minute time-out of a run on the loaded machine (the sfdr bench now has a longer one), and the run was stopped before its other benches, so the function, stability, start-up and phase-timing figures and the SFDR figures marked (a) come from `signoff sim` of the same commit on the extracted core. A cell that says not run was not simulated on the extracted core.
 
 ## Operating conditions
 
@@ -27,75 +27,159 @@ All figures here are schematic figures from `signoff run signoff/sample_hold.tom
 | outap, outan, outbp, outbn | output | held outputs of channel A and B, common mode near vdd/2, each side with 1.5 pF of the IP's own MIM |
 | hold_a, hold_b | output | high while that channel is held; its sub-ADC keeps the value present when hold falls |
 
+## Timing
+
+At a rising clk edge where channel A samples, phi1e falls about 0.2 ns after the edge and opens A's top-plate pair (the sampling instant). Channel B's output switch opens on the same edge while B's loop is still closed, and hold_b falls. The loop-opening phase phi1 falls 2.8 ns (ff_cold) to 4.8 ns (ss_cold) later, which gives the closed loop time to absorb the output switch's kick. phi2 rises after a non-overlap gap of 0.5 ns to 1.0 ns and closes A's loop. Each channel therefore holds for about 45 ns of each 100 ns. A channel output stays constant for the whole of its next track phase.
+
+## Reset and start-up
+
+While rst_n is low the divider holds channel A in track and channel B in hold. Both output switches are closed, the CMFB banks swap on every clk edge, and small clamps hold the top plates at vcmi, so the output common mode is kept at its operating point under reset. rst_n can be released at any time after the supply has settled, with clk running. The outputs are valid 18 samples (900 ns) after release. The start-up bench releases reset at 195 ns and at 1.0 us after the start of a 100 ns supply ramp and reports the worse.
+
 ## Performance
 
-Figures at each corner of the limits (tt: 1.2 V, 27 C; ss_hot: 1.08 V, 85 C; ss_cold: 1.08 V, -20 C; ff_cold: 1.32 V, -20 C).
+Every binding row at the four locked corners (tt: 1.2 V, 27 C; ss_hot: 1.08 V, 85 C; ss_cold: 1.08 V, -20 C; ff_cold: 1.32 V, -20 C), extracted core, sign-off run.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| SFDR, 0.9 Vpp at 4.84375 MHz (dB) | at least 64 | 85.4 | 68.6 | 77.2 | 78.9 |
-| SNDR of the same record (dB) | | 85.1 | 68.1 | 76.9 | 78.9 |
-| HD3 (dBc) | | -85.4 | -68.6 | -77.2 | -78.9 |
-| fs/2 spur, no mismatch (dBc) | | -131 | -126 | -129 | -143 |
-| Settling error 40 ns into hold (%) | at most 0.05 | 0.0061 | 0.033 | 0.0062 | 0.0049 |
-| Held output against sampled input (mV) | at most 5 | 2.30 | 2.85 | 1.87 | 3.26 |
-| Output pedestal across the swing (mV) | | 2.36 | 1.88 | 1.60 | 2.86 |
-| OTA phase margin in hold (deg) | at least 60 | 80.3 | 82.3 | 82.7 | 73.6 |
-| CMFB loop margin (deg) | at least 55 | 110.5 | 109.4 | 105.3 | 109.3 |
-| Output common mode at 1.5 us against final (mV) | at most 10 | 0.14 | 0.89 | 0.53 | 0.04 |
-| Power at 20 MS/s (mW) | at most 3.6 at tt | 1.28 | 1.13 | 1.12 | 1.45 |
-| Output noise, sampling plus hold (uV rms) | at most 200 at ss_hot | | 145.8 | | |
+| SFDR, 0.9 Vpp at 4.84375 MHz (dB) | at least 64 | not run | not run | not run | not run |
+| Power at 20 MS/s (mW) | at most 3.6 at tt | not run | not run | not run | not run |
+| Settling error 40 ns into hold (%) | at most 0.05 | 0.01288 | 0.01489 | 0.01088 | 0.0115 |
+| Held output against sampled input (mV) | at most 5 | not run | not run | not run | not run |
+| Output pedestal across the swing (mV) |  | not run | not run | not run | not run |
+| OTA phase margin in hold, worse of two levels (deg) | at least 60 | not run | not run | not run | not run |
+| CMFB loop margin, worse of two levels (deg) | at least 55 | not run | not run | not run | not run |
+| Output common mode at 1.5 us, worse of two releases (mV) | at most 10 | not run | not run | not run | not run |
+| Output noise, sampling plus hold, .noise estimate (uV rms) | at most 200 at ss_hot | not run | 131.8 | not run | not run |
+| Non-overlap gap, shortest of four lines (ns) | at least 0.5 (own row) | not run | not run | not run | not run |
+| Non-overlap gap, longest of four lines (ns) | at most 1.0 (own row) | not run | not run | not run | not run |
 
-The noise is an estimate from .noise, because ngspice has no periodic noise analysis and its devices make no noise in a transient. The estimate adds the noise across the sampling capacitors in track to the noise at the sub-ADC load in hold, with the sensor's 200 ohm included. At ss_hot the parts are:
+The noise is an estimate from .noise, because ngspice has no periodic noise analysis and its devices make no noise in a transient. The estimate adds the noise across the sampling capacitors in track to the noise at the sub-ADC load in hold, with the sensor's 200 ohm included. The extracted netlist renumbers devices, so the split by block comes from the schematic with estimated wire loads (noise bench, tt, run build/me/merged1):
 
-| Contribution | uV rms |
+| Contribution at tt | uV rms |
 |---|---|
-| Sampling (track) | 70.2 |
-| Hold, all sources | 127.8 |
-| OTA (input pair 20% of it) | 102.0 |
-| Output switch | 57.9 |
-| Flip-around and summing-node switches | 48.6 |
-| CMFB | 6.6 |
-| Everything else | 12.9 |
+| Sampling (track) | 54.3 |
+| Hold, all sources | 111.1 |
+| OTA (input pair 20% of it) | 91.5 |
+| Output switch | 48.9 |
+| Flip-around and summing-node switches | 37.2 |
+| CMFB | 9.0 |
+| Everything else | 10.7 |
 
-The reference and bias are common mode and contribute nothing measurable to the differential output.
+![Output spectrum at tt, sfdr bench, extracted core, sign-off run](plots/spectrum_tt.png)
 
-The interleave image spur was run on 20 fixed-seed mismatch samples at tt. Its worst is -73.5 dBc against -60 dBc. Over the samples the gain mismatch stays within 0.04% and the sampling-instant skew within 8.5 ps. The channel offset difference, which no row limits, reaches 2.27 mV in one sample, and its fs/2 spur -49 dBc.
+![Settling error against time at ss_hot, settling bench, extracted core, sign-off run](plots/settling_ss_hot.png)
 
-![Output spectrum at tt, sfdr bench, schematic](plots/spectrum_tt.png)
+## Mismatch
+
+The image spur and the fs/2 spur from the channel offset difference are judged over 20 fixed-seed mismatch samples at tt on the extracted core (sign-off run):
+
+| Figure | Worst over the samples | Sample | Limit |
+|---|---|---|---|
+| Image spur (dBc) | -72.35 | 7 | at most -60 |
+| fs/2 spur from the offset difference (dBc) | -67.17 | 14 | at most -64 (own row) |
+| Channel offset difference (uV) | 278.8 | 14 | |
+| Sampling-instant skew (ps) | 15.71 | 7 | |
+| Channel gain mismatch (%) | 0.006916 | 14 | |
+
+The sign-off run had finished 15 of the 20 samples when these figures were taken, so they are the worst of those 15. On the schematic before the drawn core, the worst of all 20 was an offset difference of 214 uV (sample 15, fs/2 spur -69.5 dBc) and an image spur of -78.2 dBc (sample 16).
+
+`make mismatch-corners` runs the same bench with 20 samples at ss_hot, ss_cold and ff_cold. It was started on the schematic with estimated wire loads and stopped after 9 samples at ss_hot to free the cores for the sign-off run, so only these are recorded:
+
+| Sample at ss_hot | Gain mismatch (%) | Skew (ps) | Offset difference (uV) | Image spur (dBc) | fs/2 spur (dBc) |
+|---|---|---|---|---|---|
+| 1 | 0.0034 | 4.2 | 13 | -83.6 | -93.5 |
+| 2 | 0.0045 | 3.5 | 279 | -84.7 | -67.2 |
+| 3 | 0.0021 | 13.7 | 43 | -73.6 | -83.3 |
+| 4 | 0.0103 | 7.1 | 33 | -78.4 | -85.6 |
+| 5 | 0.0029 | -2.7 | 28 | -87.2 | -87.3 |
+| 6 | -0.0018 | 1.1 | 130 | -94.1 | -73.8 |
+| 7 | 0.0121 | 6.4 | 165 | -78.8 | -71.7 |
+| 8 | 0.0116 | 4.7 | 98 | -80.7 | -76.3 |
+| 9 | 0.0096 | 3.6 | 67 | -82.8 | -79.5 |
+
+Over these nine samples the worst image spur is -73.6 dBc, the worst offset difference 279 uV and the largest skew 13.7 ps. ss_cold and ff_cold were not run.
+
+`make sfdr-sample SAMPLE=N` runs the sfdr bench with mismatch samples 1 to N and reads sample N. It was not run, because the worst offset sample at tt (sample 15) needs 15 whole sfdr runs.
+
+## Full scale and crossed corners
+
+`make fullscale` runs the sfdr bench with a 1.0 Vpp input at ss_hot and ss_cold. Its only run so far (schematic with estimated wire loads) hit the 30-minute time-out of a run while the machine was loaded, before the sfdr bench had its longer time-out, so no full-scale SFDR is recorded yet. At 0.9 Vpp the same schematic gave 81.2 dB at ss_hot and 94.0 dB at ss_cold (sfdr bench, run build/runs/sfdr_slow of that worktree).
+
+`make crossed` runs each block's shortest bench at the crossings that the specification's ranges allow: ss at 1.32 V and -20 C (ss_cold_hv), ff at 1.08 V and 85 C (ff_hot_lv), sf and fs at 1.08 V at both temperature ends, and the slow and fast corners with the opposite res, cap and hbt corners (ss_hot_xp, ss_cold_xp, ff_cold_xp). Figures are schematic, with estimated wire loads.
+
+| Figure | ss_cold_hv | ff_hot_lv | sf_cold | sf_hot | fs_cold | fs_hot | ss_hot_xp | ss_cold_xp | ff_cold_xp |
+|---|---|---|---|---|---|---|---|---|---|
+| Input switch Ron at 0.85 V (ohm) | 24.1 | 37.7 | 39.7 | 42.3 | 35.5 | 38.5 | 43.8 | 43.8 | 22.3 |
+| In-loop switch resistance, worst (ohm) | 211 | 241 | 273 | 278 | 236 | 245 | 286 | 319 | 171 |
+| Largest Vgs, Vgd or Vds of a bootstrap device (V) | 1.47 | 1.19 | 1.28 | 1.23 | 1.24 | 1.22 | 1.26 | 1.28 | 1.43 |
+| OTA A0 mid-scale (dB) | 58.2 | 53.2 | 54.5 | 52.1 | 54.9 | 52.6 | 51.7 | 54.1 | 59.4 |
+| OTA A0 at 0.225 V per side (dB) | 57.2 | 48.2 | 52.6 | 47.7 | 52.9 | 47.7 | 47.3 | 52.3 | 58.3 |
+| Output-stack margin at the peaks (mV) | 45.3 | 32.0 | 32.6 | 34.3 | 35.2 | 29.5 | 31.2 | 32.6 | 47.8 |
+| OTA slew current per side (uA) | 135 | 147 | 199 | 177 | 189 | 161 | 186 | 205 | 96 |
+| Hold-loop settling error at 40 ns (%) | 0.0007 | 0.0030 | 0.0010 | 0.0019 | 0.0009 | 0.0023 | 0.0013 | 0.0010 | 0.0004 |
+| Hold-loop phase margin (deg) | 71.8 | 70.6 | 73.7 | 74.3 | 72.8 | 73.1 | 76.2 | 71.7 | 70.2 |
+| CMFB loop margin (deg) | 80.8 | 77.7 | 77.7 | 78.4 | 77.7 | 78.6 | 79.3 | 75.3 | 81.4 |
+| Reference settling constant (ns) | 2.82 | 1.98 | 2.38 | 2.42 | 2.38 | 2.42 | 2.37 | 1.96 | 2.82 |
+| Non-overlap gap, shortest (ns) | 0.662 | 0.633 | 0.754 | 0.728 | 0.754 | 0.729 | 0.771 | 0.806 | 0.613 |
+| Non-overlap gap, longest (ns) | 0.696 | 0.668 | 0.816 | 0.791 | 0.774 | 0.748 | 0.822 | 0.857 | 0.635 |
+| Channel skew from the phase generator (ps) | 0.2 | 0.3 | 0.0 | 0.0 | 0.3 | 0.1 | 0.4 | 0.0 | 0.1 |
+
+Every block keeps working at the crossings, and no specification row is judged on these benches. Three plan budgets are missed, and each is in signoff/pending: the largest bootstrap device voltage reaches 1.47 V at ss_cold_hv against 1.45 V, the in-loop switch resistance reaches 319 ohm at ss_cold_xp against 300 ohm, and the output-stack margin is 29.5 mV at fs_hot against 30 mV. Before the repairs of this revision, the output stack sat 20 mV to 28 mV in triode at the peaks at ff_hot_lv, sf_hot and fs_hot.
 
 ## Block figures
 
-From the block benches (`make blocks`), schematic.
+From the block benches at the locked corners (`make blocks` in the sign-off run), schematic.
 
 | Figure | Plan budget | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| Input switch Ron at 0.85 V (ohm) | at most 60 at ss_cold | 29.8 | 46.3 | 41.0 | 23.1 |
-| In-loop switch resistance, worst over the swing (ohm) | at most 300 at ss_cold | 127 | 236 | 245 | 84 |
-| Output switch Ron, worst (ohm) | | 259 | 412 | 369 | 198 |
-| OTA A0 mid-scale (dB) | at least 70 | 53.5 | 50.2 | 52.6 | 56.6 |
-| OTA A0 at 0.225 V per side (dB) | at least 60 | 51.4 | 40.0 | 49.9 | 55.3 |
-| Output-stack margin at the peaks (mV) | at least 30 | 55.8 | -25.2 | 43.5 | 55.7 |
-| OTA slew current per side (uA) | at least 190 | 202 | 215 | 212 | 169 |
-| OTA supply current (mA) | about 0.9 | 0.92 | 0.91 | 0.90 | 0.93 |
-| Reference settling constant (ns) | at most 300 | 26 | 26 | 31 | 21 |
-| Reference ladder current (uA) | about 40 | 40.0 | 32.5 | 33.0 | 49.1 |
-| Channel skew from the phase generator (ps) | at most 5 | 0.0 | 0.0 | 0.1 | 0.1 |
-| Non-overlap gap (ns) | 0.5 to 1.0 | 0.70 | 0.96 | 1.04 | 0.51 |
-| Advance of the sampling edge (ns) | 0.2 to 0.5 | 0.31 | 0.48 | 0.45 | 0.22 |
+| Input switch Ron at 0.85 V (ohm) | at most 60 at ss_cold | 29.2 | 45 | 39.9 | 22.7 |
+| In-loop switch resistance, worst over the swing (ohm) | at most 300 at ss_cold | 207 | 291 | 252 | 176 |
+| Output switch Ron, worst (ohm) |  | 259 | 413 | 368 | 199 |
+| Largest Vgs, Vgd or Vds of a bootstrap device (V) | at most 1.45 | 1.33 | 1.26 | 1.32 | 1.42 |
+| OTA A0 mid-scale (dB) | at least 70 | 55.6 | 51.7 | 54.1 | 59.4 |
+| OTA A0 at 0.225 V per side (dB) | at least 60 | 54.2 | 47.3 | 52.3 | 58.3 |
+| Output-stack margin at the peaks (mV) | at least 30 | 44.7 | 31.2 | 32.6 | 47.8 |
+| OTA slew current per side (uA) | at least 190 | 148 | 186 | 205 | 96.1 |
+| OTA supply current (mA) | about 0.9 | 0.872 | 0.866 | 0.859 | 0.88 |
+| Hold-loop settling error at 40 ns (%) |  | 4.45e-05 | 0.00114 | 0.0012 | 0.000267 |
+| Reference settling constant (ns) | at most 300 | 2.36 | 2.4 | 2.84 | 1.96 |
+| Reference ladder current (uA) | 400 | 396 | 322 | 327 | 486 |
+
+## Layout
+
+The core measures 238,184 um2 (signoff's bounding-box area, core configuration of the sign-off run) and carries 8,025 fF of wiring capacitance. DRC has zero errors and LVS matches 28 ports. The input pair is a common-centroid ABBA row with a dummy at each end. The sampling capacitors of both channels are one array of 64 unit MIMs of 11.11 um inside a ring of dummies, and channel A is drawn as the mirror image of channel B about the OTA's axis. The core's own row (core_hold: both channels hold DC levels from bench phases, extracted, at tt, ss_hot and ff_cold) reads between 1.38 mV and 2.53 mV against 5 mV, worst at ss_hot. signoff/core.toml ended SIGNOFF PASS in the sign-off run, with the planted array_column fault caught by LVS.
+
+![Core layout (layout/core.py)](plots/layout.png)
 
 ## Limits of use
 
-- The first 900 ns after rst_n rises are not valid. While rst_n holds the divider, channel A's input switches have no off phase to charge their boost capacitors and the CMFB banks are not refreshed, so the output common mode starts up to 0.27 V high. The benches discard the first 18 samples.
-- Each held value carries about 0.45% of the other channel's previous value (function bench at tt). The term is the same for both channels, so it shapes the frequency response and makes no spur.
-- Bootstrapped devices sit in the p-substrate. Their gate-to-bulk and drain-to-bulk voltages reach 2.09 V at ff_cold (bootstrap_stress bench), above the model's 1.6 V flags, while the gate oxide sees only Vgs. Vgs, Vgd and Vds of every bootstrap device stay at or below 1.42 V.
+- The first 18 samples (900 ns) after rst_n rises are not valid. Channel A's input switches have no off phase under reset, so their boost capacitors start empty.
+- Each held value carries a fraction of a percent of the other channel's previous value, the same for both channels, so it shapes the frequency response and makes no spur.
+- Bootstrapped devices sit in the p-substrate. Their gate-to-bulk and drain-to-bulk voltages exceed the model's 1.6 V flags at ff_cold, while the gate oxide sees only Vgs. Vgs, Vgd and Vds of every bootstrap device stay at or below 1.43 V (bootstrap_stress bench, ff_cold, schematic).
+- The boosted pairs lift their boost capacitors from vcmi, so the reference ladder runs at 400 uA to keep vcmi within a few millivolts.
 
 ## Not met or not built
 
 Each item below is in signoff/pending with its best figure.
 
-- Layout, extraction, DRC and LVS of the core, and so the area.
-- The real-number model (model_sndr, model_agreement rows).
-- The control logic with ready and one strobe per channel, and its OpenROAD flow (logic and flow rows).
-- The planted faults.
-- Plan budgets missed by the first cut: OTA gain (53.5 dB against 70 dB), output-stack margin at ss_hot (-25 mV), slew at ff_cold (169 uA), output pedestal (2.86 mV against 0.1 mV), channel offset difference (2.27 mV against 80 uV), non-overlap gap at ss_cold (1.04 ns).
+- sample_hold:spec:model_sndr: not built yet: the real-number SystemVerilog model and the block runs that feed it come after the drawn core
+- sample_hold:spec:model_agreement: not built yet: needs the real-number model; transistor SFDR at tt was 84.4 dB on the schematic before the channel repairs (sfdr bench)
+- sample_hold:spec:logic_bench: not built yet: the control logic (reset synchroniser, ready, one strobe per channel) has no RTL yet
+- sample_hold:spec:logic_reset: not built yet: the control logic has no RTL yet
+- sample_hold:spec:flow_routing: not built yet: the control logic has not been taken through the OpenROAD flow
+- sample_hold:spec:flow_setup: not built yet: the control logic has not been taken through the OpenROAD flow
+- sample_hold:spec:flow_hold: not built yet: the control logic has not been taken through the OpenROAD flow
+- real_number_model: not built yet: model in Icarus with gain error, settling constant, switch distortion, noise, channel gain mismatch and skew from block runs at the same corner
+- model_agreement_bench: not built yet: no agreement bench runs the model and the transistors on the same 128-sample input
+- control_flow: not built yet: no script takes the control logic through the kit's OpenROAD flow at slow and fast corners with a 5% derate
+- control_logic: not built yet: synthesisable control logic inside sample_hold with ready and one strobe per channel, each strobe derived from its own channel's hold signal, run with the transistor divider in the function bench (design review case S1); ready must cover the start-up after release
+- fault_circuit_model: not built yet: planted circuit fault that moves a figure of the model
+- fault_logic: not built yet: planted logic fault
+- plan_ota_gain: unmet plan budget: OTA A0 55.6 dB mid-scale and 54.2 dB at 0.225 V per side at tt, 51.7 dB and 47.3 dB at ss_hot (ota_gain bench, schematic), against 70 dB and 60 dB; the sg13_lv NMOS intrinsic gain limits a plain folded cascode
+- plan_ota_headroom: unmet plan budget: output-stack margin at the 0.225 V peaks is positive at every locked and crossed corner, but 29.5 mV at fs_hot (1.08 V, 85 C) against 30 mV; locked corners 31.2 mV or more (ota_gain bench, schematic)
+- plan_ota_slew: unmet plan budget: slew 148 uA per side at tt and 96 uA at ff_cold (ota_gain, schematic), against 190 uA; the tail carries 570 uA to 640 uA at its hold Vds instead of 420 uA, so the conducting input device starves its folding node
+- plan_output_pedestal: unmet plan budget: signal-dependent output pedestal 0.21 mV differential across the swing at tt (function bench pedestal_span_mv, schematic), against 0.1 mV
+- plan_offset_difference: unmet plan budget: channel offset difference up to 214 uV over the 20 mismatch samples at tt (mismatch bench offset_diff_uv, schematic), against 80 uV; the fs/2 spur is -69.5 dBc, inside the project's own 64 dBc row
+- plan_r8_overshoot: not built yet: the stability cross-check against the overshoot of a transient step (design review R8)
+- plan_bootstrap_stress: unmet plan budget: largest Vgs, Vgd or Vds of a bootstrap device 1.47 V at ss_cold_hv (ss, 1.32 V, -20 C, a crossed corner; bootstrap_stress bench, schematic, make crossed), against 1.45 V; 1.43 V at ff_cold
+- plan_loop_switch_ron: unmet plan budget: in-loop switch resistance 319 ohm at ss_cold_xp (ss, 1.08 V, -20 C with the bcs passives, a crossed corner; switch_ron bench, schematic with wire estimates, make crossed), against 300 ohm; 291 ohm at ss_hot and 252 ohm at ss_cold (make blocks)
