@@ -37,23 +37,23 @@ While rst_n is low the divider holds channel A in track and channel B in hold. B
 
 ## Performance
 
-Every binding row at the four locked corners (tt: 1.2 V, 27 C; ss_hot: 1.08 V, 85 C; ss_cold: 1.08 V, -20 C; ff_cold: 1.32 V, -20 C), extracted core, sign-off run.
+Every binding row at the four locked corners (tt: 1.2 V, 27 C; ss_hot: 1.08 V, 85 C; ss_cold: 1.08 V, -20 C; ff_cold: 1.32 V, -20 C), extracted core, from the sign-off runs; (a) marks a figure from `signoff sim`.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
 | SFDR, 0.9 Vpp at 4.84375 MHz (dB) | at least 64 | not run | not run | not run | not run |
 | Power at 20 MS/s (mW) | at most 3.6 at tt | not run | not run | not run | not run |
 | Settling error 40 ns into hold (%) | at most 0.05 | 0.01288 | 0.01489 | 0.01088 | 0.0115 |
-| Held output against sampled input (mV) | at most 5 | not run | not run | not run | not run |
-| Output pedestal across the swing (mV) |  | not run | not run | not run | not run |
-| OTA phase margin in hold, worse of two levels (deg) | at least 60 | not run | not run | not run | not run |
-| CMFB loop margin, worse of two levels (deg) | at least 55 | not run | not run | not run | not run |
+| Held output against sampled input (mV) | at most 5 | 1.634 (a) | not run | not run | not run |
+| Output pedestal across the swing (mV) |  | 0.8695 (a) | not run | not run | not run |
+| OTA phase margin in hold, worse of two levels (deg) | at least 60 | 76.17 (a) | 77.82 (a) | 77.82 (a) | 69.85 (a) |
+| CMFB loop margin, worse of two levels (deg) | at least 55 | 99.93 (a) | 97.01 (a) | 91.46 (a) | 101.8 (a) |
 | Output common mode at 1.5 us, worse of two releases (mV) | at most 10 | not run | not run | not run | not run |
-| Output noise, sampling plus hold, .noise estimate (uV rms) | at most 200 at ss_hot | not run | 131.8 | not run | not run |
+| Output noise, sampling plus hold, .noise estimate (uV rms) | at most 200 at ss_hot |  | 131.8 |  |  |
 | Non-overlap gap, shortest of four lines (ns) | at least 0.5 (own row) | not run | not run | not run | not run |
 | Non-overlap gap, longest of four lines (ns) | at most 1.0 (own row) | not run | not run | not run | not run |
 
-The noise is an estimate from .noise, because ngspice has no periodic noise analysis and its devices make no noise in a transient. The estimate adds the noise across the sampling capacitors in track to the noise at the sub-ADC load in hold, with the sensor's 200 ohm included. The extracted netlist renumbers devices, so the split by block comes from the schematic with estimated wire loads (noise bench, tt, run build/me/merged1):
+The noise is an estimate from .noise, because ngspice has no periodic noise analysis and its devices make no noise in a transient. The estimate adds the noise across the sampling capacitors in track to the noise at the sub-ADC load in hold, with the sensor's 200 ohm included. The extracted netlist renumbers devices, so the split by block comes from the noise bench at tt on the schematic with estimated wire loads (`signoff sim` of commit c0f995f):
 
 | Contribution at tt | uV rms |
 |---|---|
