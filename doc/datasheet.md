@@ -44,14 +44,14 @@ Every binding row at the four locked corners (tt: 1.2 V, 27 C; ss_hot: 1.08 V, 8
 | SFDR, 0.9 Vpp at 4.84375 MHz (dB) | at least 64 | not run | not run | not run | not run |
 | Power at 20 MS/s (mW) | at most 3.6 at tt | not run | not run | not run | not run |
 | Settling error 40 ns into hold (%) | at most 0.05 | 0.01288 | 0.01489 | 0.01088 | 0.0115 |
-| Held output against sampled input (mV) | at most 5 | 1.634 (a) | not run | not run | not run |
-| Output pedestal across the swing (mV) |  | 0.8695 (a) | not run | not run | not run |
+| Held output against sampled input (mV) | at most 5 | 1.634 (a) | 2.362 (a) | 1.742 (a) | 1.46 (a) |
+| Output pedestal across the swing (mV) |  | 0.8695 (a) | 0.6436 (a) | 0.5082 (a) | 1.005 (a) |
 | OTA phase margin in hold, worse of two levels (deg) | at least 60 | 76.17 (a) | 77.82 (a) | 77.82 (a) | 69.85 (a) |
 | CMFB loop margin, worse of two levels (deg) | at least 55 | 99.93 (a) | 97.01 (a) | 91.46 (a) | 101.8 (a) |
-| Output common mode at 1.5 us, worse of two releases (mV) | at most 10 | not run | not run | not run | not run |
+| Output common mode at 1.5 us, worse of two releases (mV) | at most 10 | 0.3789 (a) | 0.7557 (a) | 2.97 (a) | 0.2591 (a) |
 | Output noise, sampling plus hold, .noise estimate (uV rms) | at most 200 at ss_hot |  | 131.8 |  |  |
-| Non-overlap gap, shortest of four lines (ns) | at least 0.5 (own row) | not run | not run | not run | not run |
-| Non-overlap gap, longest of four lines (ns) | at most 1.0 (own row) | not run | not run | not run | not run |
+| Non-overlap gap, shortest of four lines (ns) | at least 0.5 (own row) | 0.6536 (a) | 0.8489 (a) | 0.8889 (a) | 0.5368 (a) |
+| Non-overlap gap, longest of four lines (ns) | at most 1.0 (own row) | 0.6853 (a) | 0.8986 (a) | 0.9391 (a) | 0.5592 (a) |
 
 The noise is an estimate from .noise, because ngspice has no periodic noise analysis and its devices make no noise in a transient. The estimate adds the noise across the sampling capacitors in track to the noise at the sub-ADC load in hold, with the sensor's 200 ohm included. The extracted netlist renumbers devices, so the split by block comes from the noise bench at tt on the schematic with estimated wire loads (`signoff sim` of commit c0f995f):
 
@@ -65,7 +65,7 @@ The noise is an estimate from .noise, because ngspice has no periodic noise anal
 | CMFB | 9.0 |
 | Everything else | 10.7 |
 
-![Output spectrum at tt, sfdr bench, extracted core, sign-off run](plots/spectrum_tt.png)
+![Output spectrum at tt, sfdr bench, schematic of the previous revision before the repairs of C1 to C7 (make spectrum)](plots/spectrum_tt.png)
 
 ![Settling error against time at ss_hot, settling bench, extracted core, sign-off run](plots/settling_ss_hot.png)
 
