@@ -27,20 +27,20 @@ The core (OTA, CMFB and both channels) is drawn by layout/core.py, passes DRC an
 
 | Row | Limit | tt | Worst corner | Bench |
 |---|---|---|---|---|
-| SFDR, 0.9 Vpp at 4.84375 MHz | at least 64 dB | not run | not run | sfdr |
+| SFDR, 0.9 Vpp at 4.84375 MHz | at least 64 dB | 76.71 dB (a) | 76.71 dB at tt (a), 2 of 4 corners run | sfdr |
 | Hold settling error at 40 ns | at most 0.05% | 0.01288 % | 0.01489 % at ss_hot | settling |
 | Output noise, sampling plus hold (.noise estimate) | at most 200 uV | judged at ss_hot only | 131.8 uV at ss_hot | noise |
 | OTA phase margin in hold | at least 60 deg | 76.17 deg (a) | 69.85 deg at ff_cold (a) | stability |
 | CMFB loop margin | at least 55 deg | 99.93 deg (a) | 91.46 deg at ss_cold (a) | stability |
 | Output common mode at 1.5 us | at most 10 mV | 0.3789 mV (a) | 2.97 mV at ss_cold (a) | startup |
-| Power at 20 MS/s | at most 3.6 mW | not run | not run | sfdr |
+| Power at 20 MS/s | at most 3.6 mW | 1.986 mW (a) | 2.347 mW at ff_cold (a) | sfdr |
 | Held output against sampled input | at most 5 mV | 1.634 mV (a) | 2.362 mV at ss_hot (a) | function |
 | Interleave image spur, worst of the mismatch samples | at most -60 dBc | -72.35 dBc (15 of 20 samples) | | mismatch |
 | fs/2 spur from the offset difference (own row) | at most -64 dBc | -67.17 dBc (15 of 20 samples) | | mismatch |
 
 The datasheet (doc/datasheet.md) has every row at every corner, the mismatch, full-scale and crossed-corner runs, the layout and the limits of use.
 
-![Output spectrum at tt, schematic of the previous revision](doc/plots/spectrum_tt.png)
+![Output spectrum at tt, extracted core](doc/plots/spectrum_tt.png)
 
 ## Use
 

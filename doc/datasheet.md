@@ -41,8 +41,8 @@ Every binding row at the four locked corners (tt: 1.2 V, 27 C; ss_hot: 1.08 V, 8
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| SFDR, 0.9 Vpp at 4.84375 MHz (dB) | at least 64 | not run | not run | not run | not run |
-| Power at 20 MS/s (mW) | at most 3.6 at tt | not run | not run | not run | not run |
+| SFDR, 0.9 Vpp at 4.84375 MHz (dB) | at least 64 | 76.71 (a) | not run | not run | 77.84 (a) |
+| Power at 20 MS/s (mW) | at most 3.6 at tt | 1.986 (a) | not run | not run | 2.347 (a) |
 | Settling error 40 ns into hold (%) | at most 0.05 | 0.01288 | 0.01489 | 0.01088 | 0.0115 |
 | Held output against sampled input (mV) | at most 5 | 1.634 (a) | 2.362 (a) | 1.742 (a) | 1.46 (a) |
 | Output pedestal across the swing (mV) |  | 0.8695 (a) | 0.6436 (a) | 0.5082 (a) | 1.005 (a) |
@@ -65,7 +65,9 @@ The noise is an estimate from .noise, because ngspice has no periodic noise anal
 | CMFB | 9.0 |
 | Everything else | 10.7 |
 
-![Output spectrum at tt, sfdr bench, schematic of the previous revision before the repairs of C1 to C7 (make spectrum)](plots/spectrum_tt.png)
+![Output spectrum at tt, sfdr bench, extracted core, signoff sim of commit 1975554 (doc/plots/spectrum.py)](plots/spectrum_tt.png)
+
+On the extracted core the largest spur at tt and ff_cold is at fs/2 (-76.7 dBc and -77.8 dBc) without any mismatch, which points to a systematic offset difference of about 90 uV between the drawn channels. Its cause in the layout has not been traced.
 
 ![Settling error against time at ss_hot, settling bench, extracted core, sign-off run](plots/settling_ss_hot.png)
 
