@@ -103,8 +103,8 @@ mismatch-corners: setup
 	$(call run,$(EXTRA) mismatch --corner ss_hot$(comma)ss_cold$(comma)ff_cold --samples 20,mismatch_corners)
 
 # The sfdr bench with mismatch samples 1 to SAMPLE at tt; sample SAMPLE is the one read
-SAMPLE ?= 8
 sfdr-sample: setup
+	@test -n "$(SAMPLE)" || { echo "give the worst mismatch sample: make sfdr-sample SAMPLE=N"; exit 1; }
 	$(call run,$(EXTRA) sfdr --corner tt --samples $(SAMPLE),sfdr_sample)
 
 clean:

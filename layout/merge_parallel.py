@@ -4,6 +4,7 @@ import argparse
 import sys
 from collections import OrderedDict
 
+
 def parameters(fields):
     result = OrderedDict()
     for field in fields:
