@@ -66,7 +66,7 @@ While designing, `make sim BENCH=function CORNER=tt` runs one bench at one corne
 | layout/ | The klayout.db script that draws the core |
 | benches/ | Plain ngspice decks, the bench-side models (sensor buffer, clock, reset, iref, sub-ADC load) and the block-bench script |
 | measure/ | Python measurement code used by the benches: coherent FFT, held-sample pairing, settling, interleave spurs, noise totals |
-| tests/ | pytest tests of the measurement code, and tests/faults/ with the planted faults' patches |
+| tests/ | pytest tests of the measurement code, and tests/cases/faults/ with the planted faults' patches |
 | signoff/ | The configurations (sample_hold, and core for the drawn core), the locked limits and the pending list |
 | doc/ | Datasheet, design review table, design failure notes, plots |
 
