@@ -69,11 +69,12 @@ test: pytest blocks signoff
 # The sfdr bench's record, as its post command reads it
 SFDR_RECORD := --cycles 31 --length 128
 
-# Main job: whole circuit at tt, SFDR and its spectrum plot
-spectrum: setup
-	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(CONFIG) sfdr --corner tt
-	PYTHONPATH=$(CURDIR) $(PYTHON) doc/plots/spectrum.py $(SFDR_RECORD) \
-		build/signoff/sample_hold.sim.sfdr/spec/sfdr/tt/sfdr.txt doc/plots/spectrum_tt.png
+# Main job: whole circuit on the extracted core, SFDR and its spectrum plot at one corner
+# (make spectrum CORNER=ss_hot writes doc/plots/spectrum_ss_hot.png)
+spectrum: setup extracted
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(CONFIG) sfdr --corner $(CORNER) --out build/runs/spectrum_$(CORNER)
+	PYTHONPATH=$(CURDIR) $(PYTHON) doc/plots/spectrum.py $(SFDR_RECORD) --title "sfdr bench, extracted core, $(CORNER)" \
+		build/runs/spectrum_$(CORNER)/spec/sfdr/$(CORNER)/sfdr.txt doc/plots/spectrum_$(CORNER).png
 
 # One bench at one corner while designing: make sim BENCH=function CORNER=tt
 BENCH ?= function

@@ -119,19 +119,22 @@ runs that made them.
        charge for the same resistance. The loop opens 2.8 ns to 4.8 ns after the sampling edge, so the
        closed loop absorbs the output switch kick. Flip-around switches open 0.15 ns after the
        summing-node switches. Output switch discharge path four times stronger. Worst of 20 samples
-       at tt now 214 uV (fs/2 spur -69.5 dBc) on the schematic, and 279 uV (-67.2 dBc) over the 15
-       samples that the extracted sign-off run finished.
-     - ``nyquist_spur`` row (``mismatch.nyquist_dbc``, 20 samples at tt). ``make sfdr-sample`` runs
-       the sfdr bench with the worst sample, and has not been run yet
+       at tt now 214 uV (fs/2 spur -69.5 dBc) on the schematic, and 286 uV (-66.9 dBc, sample 20)
+       on the extracted core, of which about -120 uV is a systematic difference of the drawn channels.
+     - ``nyquist_spur`` row (``mismatch.nyquist_dbc``, 20 samples at tt). ``make sfdr-sample
+       SAMPLE=20`` ran the sfdr bench with samples 1 to 20 at tt on the extracted core: sample 20
+       gives 67.4 dB, the worst of the 20 (fs/2 spur)
    * - C2
      - The OTA output stack sat 25 mV in triode at the 0.225 V peaks at ss_hot, A0 there fell to
        40 dB and SFDR to 68.6 dB. Full scale was never run.
      - high
      - PMOS sources widened to 900 um and cascodes to 600 um, cascode gate diodes resized to split
        the headroom. Worst margin over the locked and crossed corners 29.5 mV (fs_hot), SFDR at ss_hot
-       82.4 dB on the schematic.
+       81.2 dB on the schematic. On the extracted core ss_hot gives 66.9 dB, set by the fs/2 spur of the
+       drawn channels' offset difference, with the third harmonic at -80.2 dBc.
      - ``ota_gain`` at every corner and at the crossed corners (``make crossed``); ``sfdr`` row on the
-       extracted core; ``make fullscale`` at ss_hot and ss_cold
+       extracted core; ``make fullscale`` at 1.0 Vpp on the extracted core: 67.8 dB at ss_hot (third
+       harmonic -75.2 dBc) and 70.4 dB at ss_cold
    * - C3
      - The divider holds phi1 under reset, so one CMFB bank is never refreshed, channel A's outputs are
        never connected and channel B holds without having sampled. Released at 1.0 us, the output

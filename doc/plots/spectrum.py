@@ -21,7 +21,7 @@ def main():
     parser.add_argument("--skip", type=int, default=18)
     parser.add_argument("--cycles", type=int, required=True, help="input periods in the record")
     parser.add_argument("--length", type=int, required=True, help="samples in the record")
-    parser.add_argument("--title", default="sfdr bench, schematic, tt")
+    parser.add_argument("--title", required=True, help="bench, netlist and corner, e.g. 'sfdr bench, extracted core, tt'")
     arguments = parser.parse_args()
 
     table = read_table(arguments.table, ["sig", "outa", "outb", "hold_a", "hold_b"])

@@ -23,24 +23,26 @@ One fully differential folded-cascode OTA with an NMOS input pair serves both ch
 
 ## Results
 
-The core (OTA, CMFB and both channels) is drawn by layout/core.py, passes DRC and LVS, and returns to every whole-circuit bench as its extracted netlist. Bias, reference and phase generator are still schematics with estimated wire loads. The figures below are extracted, from the runs of commit 1975554 that the datasheet names: the `signoff run` stage of a CI run on a clean clone (settling, noise, mismatch and signoff/core.toml, which ended SIGNOFF PASS), and `signoff sim` of the same commit for the benches that run did not reach, marked (a) where a row mixes the two. With the model and the control logic not built, the best verdict signoff/sample_hold.toml can give is SIGNOFF OPEN.
+The core (OTA, CMFB and both channels) is drawn by layout/core.py, passes DRC and LVS, and returns to every whole-circuit bench as its extracted netlist. Bias, reference and phase generator are still schematics with estimated wire loads. Every figure below is on the extracted core, from one of three runs of the same circuit: (c) the CI run of commit 1975554 on a clean clone, (a) `signoff sim` of commit 1975554, (b) `signoff sim` of commit c9c5d69. With the model and the control logic not built, the best verdict signoff/sample_hold.toml can give is SIGNOFF OPEN; signoff/core.toml ended SIGNOFF PASS.
 
 | Row | Limit | tt | Worst corner | Bench |
 |---|---|---|---|---|
-| SFDR, 0.9 Vpp at 4.84375 MHz | at least 64 dB | 76.71 dB (a) | 76.71 dB at tt (a), 2 of 4 corners run | sfdr |
-| Hold settling error at 40 ns | at most 0.05% | 0.01288 % | 0.01489 % at ss_hot | settling |
-| Output noise, sampling plus hold (.noise estimate) | at most 200 uV | judged at ss_hot only | 131.8 uV at ss_hot | noise |
+| SFDR, 0.9 Vpp at 4.84375 MHz | at least 64 dB | 76.71 dB (a) | 66.93 dB at ss_hot (b) | sfdr |
+| Hold settling error at 40 ns | at most 0.05% | 0.01288 % (c) | 0.01489 % at ss_hot (c) | settling |
+| Output noise, sampling plus hold (.noise estimate) | at most 200 uV | judged at ss_hot only | 131.8 uV at ss_hot (c) | noise |
 | OTA phase margin in hold | at least 60 deg | 76.17 deg (a) | 69.85 deg at ff_cold (a) | stability |
 | CMFB loop margin | at least 55 deg | 99.93 deg (a) | 91.46 deg at ss_cold (a) | stability |
 | Output common mode at 1.5 us | at most 10 mV | 0.3789 mV (a) | 2.97 mV at ss_cold (a) | startup |
 | Power at 20 MS/s | at most 3.6 mW | 1.986 mW (a) | 2.347 mW at ff_cold (a) | sfdr |
 | Held output against sampled input | at most 5 mV | 1.634 mV (a) | 2.362 mV at ss_hot (a) | function |
-| Interleave image spur, worst of the mismatch samples | at most -60 dBc | -72.35 dBc (15 of 20 samples) | | mismatch |
-| fs/2 spur from the offset difference (own row) | at most -64 dBc | -67.17 dBc (15 of 20 samples) | | mismatch |
+| Interleave image spur, worst of 20 mismatch samples | at most -60 dBc | -72.35 dBc (b) | judged at tt only | mismatch |
+| fs/2 spur from the offset difference, worst of 20 samples (own row) | at most -64 dBc | -66.94 dBc (b) | judged at tt only | mismatch |
+
+The SFDR at every corner is set by a spur at fs/2 from an offset difference between the drawn channels (about 90 uV at tt, 285 uV at ss_hot); the datasheet gives the cause found so far.
 
 The datasheet (doc/datasheet.md) has every row at every corner, the mismatch, full-scale and crossed-corner runs, the layout and the limits of use.
 
-![Output spectrum at tt, extracted core](doc/plots/spectrum_tt.png)
+![Output spectrum at tt, extracted core, signoff sim of commit 1975554](doc/plots/spectrum_tt.png)
 
 ## Use
 
@@ -49,7 +51,7 @@ The project needs ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT`, KLayout's Py
 | Command | What it does |
 |---|---|
 | `make layout` | Draws the core into build/layout/core.gds with `$PYTHON_EXE` (a Python with the klayout module) |
-| `make spectrum` | Runs the whole circuit at tt on the sfdr bench, prints its SFDR, SNDR and power, and writes doc/plots/spectrum_tt.png |
+| `make spectrum CORNER=tt` | Runs the whole circuit with the extracted core on the sfdr bench at one corner, prints its SFDR, SNDR and power, and writes doc/plots/spectrum_CORNER.png |
 | `make test` | Runs the measurement code's tests, the block benches at every corner, and `signoff run` on every configuration in signoff/ |
 | `make crossed` | Runs each block's shortest bench at the crossed corners of benches/crossed.toml |
 | `make fullscale` | Runs the sfdr bench with a 1.0 Vpp input at ss_hot and ss_cold |
@@ -76,4 +78,4 @@ While designing, `make sim BENCH=function CORNER=tt` runs one bench at one corne
 
 ## CI
 
-`.ci/run` checks the tools, makes the Python environment and runs `make test`, printing the time of each stage. On 8 cores, in a fresh clone with an empty HOME, the run of 2026-12-20 took 24 s (Python environment), 7 s (pytest), 129 s (block benches) and 324 s (signoff/core.toml). It was stopped 42 minutes into the signoff/sample_hold.toml stage, after its sfdr runs had hit the default 30-minute time-out of a run and with 15 of the 20 mismatch samples done. On the extracted core a whole-circuit run takes about twice as long as on the schematic, and we expect the whole CI to take 80 to 100 minutes, against the plan's 50 to 60 and CI's limit of 120.
+`.ci/run` checks the tools, makes the Python environment and runs `make test`, printing the time of each stage and the total. The CI run that landed commit c9c5d69 passed in 3795 s (63 minutes) on the CI machine, against the plan's estimate of 50 to 60 minutes for the finished project; the model and the control logic are still to come. An earlier clean-clone run on 8 cores here took 24 s for the Python environment, 7 s for pytest, 129 s for the block benches and 324 s for signoff/core.toml. On the extracted core a whole-circuit run takes about twice as long as on the schematic (an sfdr run about 30 minutes on a loaded machine), so the whole-circuit benches carry time-outs of 60 to 120 minutes.

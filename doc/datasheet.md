@@ -2,7 +2,17 @@
 
 severn-hold is a two-channel time-interleaved sample-and-hold for a 20 MS/s image-sensor column ADC, on IHP SG13G2 sg13_lv devices at 1.2 V. One folded-cascode OTA holds each channel in turn in flip-around mode, so its offset is common to both channels. Inputs are sampled on the bottom plates of MIM capacitors through bootstrapped switches, and the top-plate and summing-node switches are boosted NMOS pairs.
 
-The core (OTA, CMFB and both channels) is drawn by layout/core.py and passes DRC and LVS. Its extracted netlist, with wiring capacitance, is what every whole-circuit bench simulates. Bias, reference and phase generator are not drawn yet and are simulated as schematics with estimated wire loads. The extracted figures come from two runs of commit 1975554 on 2026-12-20, which this document calls the sign-off runs. The `signoff run` stage of a CI run on a clean clone gave signoff/core.toml (SIGNOFF PASS), the settling and noise rows at their corners and 15 of the 20 mismatch samples. Its four sfdr runs hit the default 30-minute time-out of a run on the loaded machine (the sfdr bench now has a longer one), and the run was stopped before its other benches, so the function, stability, start-up and phase-timing figures and the SFDR figures marked (a) come from `signoff sim` of the same commit on the extracted core. A cell that says not run was not simulated on the extracted core.
+The core (OTA, CMFB and both channels) is drawn by layout/core.py and passes DRC and LVS. Its extracted netlist, with wiring capacitance, is what every whole-circuit bench simulates. Bias, reference and phase generator are not drawn yet and are simulated as schematics with estimated wire loads.
+
+Every figure below names its run. The circuit, the benches and the drawn geometry are the same in all of them (no design, bench or layout change between commits 1975554 and c9c5d69):
+
+| Run | Figures | Netlist |
+|---|---|---|
+| CI run of commit 1975554 on a clean clone (its signoff/sample_hold.toml stage was stopped after 42 minutes) | settling, noise, block benches, signoff/core.toml | extracted core; blocks schematic |
+| `signoff sim` of commit 1975554 | function, stability, start-up, phase timing; SFDR and power at tt and ff_cold | extracted core |
+| `signoff sim` of commit c9c5d69, 2026-12-20 | SFDR and power at ss_hot and ss_cold; mismatch at tt, 20 samples | extracted core |
+| `make sfdr-sample SAMPLE=20`, `make fullscale`, `make mismatch-corners`, commit c9c5d69 | SFDR with mismatch at tt, full-scale SFDR, mismatch at the other corners | extracted core |
+| `make crossed` | crossed corners | schematic with estimated wire loads |
 
 ## Operating conditions
 
@@ -37,19 +47,19 @@ While rst_n is low the divider holds channel A in track and channel B in hold. B
 
 ## Performance
 
-Every binding row at the four locked corners (tt: 1.2 V, 27 C; ss_hot: 1.08 V, 85 C; ss_cold: 1.08 V, -20 C; ff_cold: 1.32 V, -20 C), extracted core, from the sign-off runs; (a) marks a figure from `signoff sim`.
+Every binding row at the four locked corners (tt: 1.2 V, 27 C; ss_hot: 1.08 V, 85 C; ss_cold: 1.08 V, -20 C; ff_cold: 1.32 V, -20 C), all on the extracted core. (c) marks the CI run of commit 1975554, (a) `signoff sim` of commit 1975554, (b) `signoff sim` of commit c9c5d69.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| SFDR, 0.9 Vpp at 4.84375 MHz (dB) | at least 64 | 76.71 (a) | not run | not run | 77.84 (a) |
-| Power at 20 MS/s (mW) | at most 3.6 at tt | 1.986 (a) | not run | not run | 2.347 (a) |
-| Settling error 40 ns into hold (%) | at most 0.05 | 0.01288 | 0.01489 | 0.01088 | 0.0115 |
+| SFDR, 0.9 Vpp at 4.84375 MHz (dB) | at least 64 | 76.71 (a) | 66.93 (b) | 69.51 (b) | 77.84 (a) |
+| Power at 20 MS/s (mW) | at most 3.6 at tt | 1.986 (a) | 1.676 (b) | 1.676 (b) | 2.347 (a) |
+| Settling error 40 ns into hold (%) | at most 0.05 | 0.01288 (c) | 0.01489 (c) | 0.01088 (c) | 0.0115 (c) |
 | Held output against sampled input (mV) | at most 5 | 1.634 (a) | 2.362 (a) | 1.742 (a) | 1.46 (a) |
 | Output pedestal across the swing (mV) |  | 0.8695 (a) | 0.6436 (a) | 0.5082 (a) | 1.005 (a) |
 | OTA phase margin in hold, worse of two levels (deg) | at least 60 | 76.17 (a) | 77.82 (a) | 77.82 (a) | 69.85 (a) |
 | CMFB loop margin, worse of two levels (deg) | at least 55 | 99.93 (a) | 97.01 (a) | 91.46 (a) | 101.8 (a) |
 | Output common mode at 1.5 us, worse of two releases (mV) | at most 10 | 0.3789 (a) | 0.7557 (a) | 2.97 (a) | 0.2591 (a) |
-| Output noise, sampling plus hold, .noise estimate (uV rms) | at most 200 at ss_hot |  | 131.8 |  |  |
+| Output noise, sampling plus hold, .noise estimate (uV rms) | at most 200 at ss_hot | not judged | 131.8 (c) | not judged | not judged |
 | Non-overlap gap, shortest of four lines (ns) | at least 0.5 (own row) | 0.6536 (a) | 0.8489 (a) | 0.8889 (a) | 0.5368 (a) |
 | Non-overlap gap, longest of four lines (ns) | at most 1.0 (own row) | 0.6853 (a) | 0.8986 (a) | 0.9391 (a) | 0.5592 (a) |
 
@@ -67,45 +77,50 @@ The noise is an estimate from .noise, because ngspice has no periodic noise anal
 
 ![Output spectrum at tt, sfdr bench, extracted core, signoff sim of commit 1975554 (doc/plots/spectrum.py)](plots/spectrum_tt.png)
 
-On the extracted core the largest spur at tt and ff_cold is at fs/2 (-76.7 dBc and -77.8 dBc) without any mismatch, which points to a systematic offset difference of about 90 uV between the drawn channels. Its cause in the layout has not been traced.
+![Output spectrum at ss_hot, the worst corner, sfdr bench, extracted core, signoff sim of commit c9c5d69 (doc/plots/spectrum.py)](plots/spectrum_ss_hot.png)
 
-![Settling error against time at ss_hot, settling bench, extracted core, sign-off run](plots/settling_ss_hot.png)
+At every corner the largest spur of the extracted core is at fs/2, without any mismatch: -76.7 dBc at tt, -77.8 dBc at ff_cold, -69.5 dBc at ss_cold and -66.9 dBc at ss_hot. It is an offset difference between the drawn channels of about 90 uV at tt and 285 uV at ss_hot, and it sets the SFDR at every corner; the third harmonic is at -90.4 dBc at tt and -80.2 dBc at ss_hot. On the schematic the same bench gave 81.2 dB at ss_hot and 94.0 dB at ss_cold. So SFDR meets its 64 dB row at every corner with 2.9 dB to spare at ss_hot, and misses the 70 dB stretch row at ss_hot and ss_cold. The extracted capacitances point to the top-plate routing of the sampling array (see the layout failure notes); it is not repaired in this revision.
+
+![Settling error against time at ss_hot, settling bench, extracted core, CI run of commit 1975554](plots/settling_ss_hot.png)
 
 ## Mismatch
 
-The image spur and the fs/2 spur from the channel offset difference are judged over 20 fixed-seed mismatch samples at tt on the extracted core (sign-off run):
+The specification judges the image spur over 20 fixed-seed mismatch samples at tt, and the project's own nyquist_spur row judges the fs/2 spur of the channel offset difference over the same samples. `make mismatch-corners` runs the same bench with 20 samples at each other locked corner. All on the extracted core, commit c9c5d69 (tt: `signoff sim` of the mismatch bench; the other corners: `make mismatch-corners`). The sample that gives each worst figure is in brackets; A - B is the signed offset difference of the two channels.
 
-| Figure | Worst over the samples | Sample | Limit |
-|---|---|---|---|
-| Image spur (dBc) | -72.35 | 7 | at most -60 |
-| fs/2 spur from the offset difference (dBc) | -67.17 | 14 | at most -64 (own row) |
-| Channel offset difference (uV) | 278.8 | 14 | |
-| Sampling-instant skew (ps) | 15.71 | 7 | |
-| Channel gain mismatch (%) | 0.006916 | 14 | |
+| Corner | Image spur, worst (dBc) | fs/2 spur, worst (dBc) | Offset difference, worst (uV) | Mean of A - B (uV) | Sigma of A - B (uV) | Skew, largest (ps) | Gain mismatch, largest (%) | Samples with the fs/2 spur above -64 dBc |
+|---|---|---|---|---|---|---|---|---|
+| tt | -72.35 (7) | -66.94 (20) | 286 (20) | -122 | 110 | 15.7 (7) | 0.0069 (14) | 0 of 20 |
+| ss_hot | -68.19 (7) | -62.57 (20) | 473 (20) | -337 | 96 | 25.3 (7) | -0.0179 (16) | 5 of 20 |
+| ss_cold | -66.49 (7) | -64.43 (20) | 382 (20) | -279 | 75 | 30.4 (7) | -0.0275 (10) | 0 of 20 |
+| ff_cold | -74.16 (7) | -65.55 (13) | 336 (13) | 52 | 135 | 11.7 (7) | 0.0202 (5) | 0 of 20 |
 
-The sign-off run had finished 15 of the 20 samples when these figures were taken, so they are the worst of those 15. On the schematic before the drawn core, the worst of all 20 was an offset difference of 214 uV (sample 15, fs/2 spur -69.5 dBc) and an image spur of -78.2 dBc (sample 16).
+The image spur meets -60 dBc at every corner, worst -66.5 dBc at ss_cold. The fs/2 spur meets the project's -64 dBc at tt, where its row judges it, but not at ss_hot: 5 of the 20 samples there lie between -64 dBc and -62.6 dBc, so `make mismatch-corners` ends with that row missed. The mean of A - B is a systematic offset difference of the drawn core, -337 uV at ss_hot against a random part of about 100 uV (one sigma). Its cause is found: channel A's p-side top plate carries 18 fF more stray capacitance to vss than its n side, and channel B's only 5 fF more, because the array's column order gives each top plate a track of a different length (see the layout failure notes). In a scratch run at ss_hot with 12.8 fF added to A's n-side top plate in the extracted netlist, samples 1 and 2 gave A - B of +21 uV and +39 uV, against -315 uV and -299 uV without it. The drawn core is not yet repaired.
 
-`make mismatch-corners` runs the same bench with 20 samples at ss_hot, ss_cold and ff_cold. It was started on the schematic with estimated wire loads and stopped after 9 samples at ss_hot to free the cores for the sign-off run, so only these are recorded:
+`make sfdr-sample SAMPLE=20` runs the sfdr bench at tt with mismatch samples 1 to 20, so that sample 20, the worst offset difference at tt, is among them (extracted core, commit c9c5d69). Its own row (sfdr_mismatch, at least 64 dB) is met by all 20:
 
-| Sample at ss_hot | Gain mismatch (%) | Skew (ps) | Offset difference (uV) | Image spur (dBc) | fs/2 spur (dBc) |
-|---|---|---|---|---|---|
-| 1 | 0.0034 | 4.2 | 13 | -83.6 | -93.5 |
-| 2 | 0.0045 | 3.5 | 279 | -84.7 | -67.2 |
-| 3 | 0.0021 | 13.7 | 43 | -73.6 | -83.3 |
-| 4 | 0.0103 | 7.1 | 33 | -78.4 | -85.6 |
-| 5 | 0.0029 | -2.7 | 28 | -87.2 | -87.3 |
-| 6 | -0.0018 | 1.1 | 130 | -94.1 | -73.8 |
-| 7 | 0.0121 | 6.4 | 165 | -78.8 | -71.7 |
-| 8 | 0.0116 | 4.7 | 98 | -80.7 | -76.3 |
-| 9 | 0.0096 | 3.6 | 67 | -82.8 | -79.5 |
+| Sample at tt | SFDR (dB) | SNDR (dB) | fs/2 spur (dBc) | Image spur (dBc) |
+|---|---|---|---|---|
+| none | 76.71 | 75.88 | -76.71 | -84.51 |
+| 20 (worst offset difference) | 67.36 | 66.97 | -67.36 | -77.95 |
+| 14 | 67.77 | 67.02 | -67.77 | -75.14 |
+| 7 (worst image spur) | 72.49 | 71.28 | -77.72 | -72.49 |
+| best of 20 (19) | 87.25 | 84.47 | -87.25 | -91.56 |
 
-Over these nine samples the worst image spur is -73.6 dBc, the worst offset difference 279 uV and the largest skew 13.7 ps. ss_cold and ff_cold were not run.
-
-`make sfdr-sample SAMPLE=N` runs the sfdr bench with mismatch samples 1 to N and reads sample N. It was not run, because the worst offset sample at tt (sample 15) needs 15 whole sfdr runs.
+The sfdr bench reads the fs/2 and image spurs from the spectrum. Where a spur sets the SFDR (the fs/2 spur of samples 20 and 14, the image spur of sample 7) it lies within 0.6 dB of the mismatch bench's estimate from gain, skew and offset; smaller spurs, below about -77 dBc, differ by up to 8 dB, which was not analysed. No sfdr run with mismatch was made at the other corners; at ss_hot the mismatch bench's fs/2 spur of -62.6 dBc would set the SFDR of that sample below 64 dB.
 
 ## Full scale and crossed corners
 
-`make fullscale` runs the sfdr bench with a 1.0 Vpp input at ss_hot and ss_cold. Its only run so far (schematic with estimated wire loads) hit the 30-minute time-out of a run while the machine was loaded, before the sfdr bench had its longer time-out, so no full-scale SFDR is recorded yet. At 0.9 Vpp the same schematic gave 81.2 dB at ss_hot and 94.0 dB at ss_cold (sfdr bench, run build/runs/sfdr_slow of that worktree).
+`make fullscale` runs the sfdr bench with a 1.0 Vpp input (0.5 V amplitude, the whole of the specified full scale) at ss_hot and ss_cold, on the extracted core (commit c9c5d69). No row judges it; the SFDR row of the specification is at 0.9 Vpp.
+
+| Figure at 1.0 Vpp | ss_hot | ss_cold |
+|---|---|---|
+| SFDR (dB) | 67.80 | 70.40 |
+| SNDR (dB) | 66.90 | 70.09 |
+| fs/2 spur (dBc) | -67.80 | -70.40 |
+| Third harmonic (dBc) | -75.22 | -87.56 |
+| Fifth harmonic (dBc) | -85.68 | -92.28 |
+
+At ss_hot the third harmonic grows by 5 dB from 0.9 Vpp to 1.0 Vpp (-80.2 dBc to -75.2 dBc), as the OTA's output stack nears its headroom at the 0.25 V peaks; the fs/2 spur of the channel offset difference still sets the SFDR.
 
 `make crossed` runs each block's shortest bench at the crossings that the specification's ranges allow: ss at 1.32 V and -20 C (ss_cold_hv), ff at 1.08 V and 85 C (ff_hot_lv), sf and fs at 1.08 V at both temperature ends, and the slow and fast corners with the opposite res, cap and hbt corners (ss_hot_xp, ss_cold_xp, ff_cold_xp). Figures are schematic, with estimated wire loads.
 
@@ -130,7 +145,7 @@ Every block keeps working at the crossings, and no specification row is judged o
 
 ## Block figures
 
-From the block benches at the locked corners (`make blocks` in the sign-off run), schematic.
+From the block benches at the locked corners (`make blocks` in the CI run of commit 1975554), schematic.
 
 | Figure | Plan budget | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
@@ -149,7 +164,7 @@ From the block benches at the locked corners (`make blocks` in the sign-off run)
 
 ## Layout
 
-The core measures 238,184 um2 (signoff's bounding-box area, core configuration of the sign-off run) and carries 8,025 fF of wiring capacitance. DRC has zero errors and LVS matches 28 ports. The input pair is a common-centroid ABBA row with a dummy at each end. The sampling capacitors of both channels are one array of 64 unit MIMs of 11.11 um inside a ring of dummies, and channel A is drawn as the mirror image of channel B about the OTA's axis. The core's own row (core_hold: both channels hold DC levels from bench phases, extracted, at tt, ss_hot and ff_cold) reads between 1.38 mV and 2.53 mV against 5 mV, worst at ss_hot. signoff/core.toml ended SIGNOFF PASS in the sign-off run, with the planted array_column fault caught by LVS.
+The core measures 238,184 um2 (signoff's bounding-box area, signoff/core.toml in the CI run of commit 1975554) and carries 8,025 fF of wiring capacitance. DRC has zero errors and LVS matches 28 ports. The input pair is a common-centroid ABBA row with a dummy at each end. The sampling capacitors of both channels are one array of 64 unit MIMs of 11.11 um inside a ring of dummies, and channel A is drawn as the mirror image of channel B about the OTA's axis. The core's own row (core_hold: both channels hold DC levels from bench phases, extracted, at tt, ss_hot and ff_cold) reads between 1.38 mV and 2.53 mV against 5 mV, worst at ss_hot. signoff/core.toml ended SIGNOFF PASS in that run, with the planted array_column fault caught by LVS.
 
 ![Core layout (layout/core.py)](plots/layout.png)
 
@@ -162,10 +177,10 @@ The core measures 238,184 um2 (signoff's bounding-box area, core configuration o
 
 ## Not met or not built
 
-Each item below is in signoff/pending with its best figure.
+Each item below is in signoff/pending, with its best figure, in the same revision as this document. The SFDR stretch row of the specification (at least 70 dB, printed and gating nothing) is missed on the extracted core at ss_hot (66.93 dB) and ss_cold (69.51 dB); its cause is the fs/2 spur under plan_offset_difference.
 
 - sample_hold:spec:model_sndr: not built yet: the real-number SystemVerilog model and the block runs that feed it come after the drawn core
-- sample_hold:spec:model_agreement: not built yet: needs the real-number model; transistor SFDR at tt was 84.4 dB on the schematic before the channel repairs (sfdr bench)
+- sample_hold:spec:model_agreement: not built yet: needs the real-number model; transistor SFDR at tt is 76.7 dB on the extracted core (sfdr bench, signoff sim of commit 1975554)
 - sample_hold:spec:logic_bench: not built yet: the control logic (reset synchroniser, ready, one strobe per channel) has no RTL yet
 - sample_hold:spec:logic_reset: not built yet: the control logic has no RTL yet
 - sample_hold:spec:flow_routing: not built yet: the control logic has not been taken through the OpenROAD flow
@@ -180,8 +195,8 @@ Each item below is in signoff/pending with its best figure.
 - plan_ota_gain: unmet plan budget: OTA A0 55.6 dB mid-scale and 54.2 dB at 0.225 V per side at tt, 51.7 dB and 47.3 dB at ss_hot (ota_gain bench, schematic), against 70 dB and 60 dB; the sg13_lv NMOS intrinsic gain limits a plain folded cascode
 - plan_ota_headroom: unmet plan budget: output-stack margin at the 0.225 V peaks is positive at every locked and crossed corner, but 29.5 mV at fs_hot (1.08 V, 85 C) against 30 mV; locked corners 31.2 mV or more (ota_gain bench, schematic)
 - plan_ota_slew: unmet plan budget: slew 148 uA per side at tt and 96 uA at ff_cold (ota_gain, schematic), against 190 uA; the tail carries 570 uA to 640 uA at its hold Vds instead of 420 uA, so the conducting input device starves its folding node
-- plan_output_pedestal: unmet plan budget: signal-dependent output pedestal 0.21 mV differential across the swing at tt (function bench pedestal_span_mv, schematic), against 0.1 mV
-- plan_offset_difference: unmet plan budget: channel offset difference up to 214 uV over the 20 mismatch samples at tt (mismatch bench offset_diff_uv, schematic), against 80 uV; the fs/2 spur is -69.5 dBc, inside the project's own 64 dBc row
+- plan_output_pedestal: unmet plan budget: signal-dependent output pedestal 0.87 mV differential across the swing at tt and 1.01 mV at ff_cold on the extracted core (function bench pedestal_span_mv, signoff sim of commit 1975554; 0.21 mV at tt on the schematic), against 0.1 mV
+- plan_offset_difference: unmet plan budget: channel offset difference up to 286 uV over the 20 mismatch samples at tt and 473 uV at ss_hot on the extracted core (mismatch bench offset_diff_uv, signoff sim and make mismatch-corners of commit c9c5d69), against 80 uV; a systematic part from unequal top-plate strays of the drawn channels (mean of A - B -122 uV at tt, -337 uV at ss_hot) is not yet repaired; the fs/2 spur is -66.9 dBc at tt, inside the project's own -64 dBc row, and -62.6 dBc at ss_hot, where that row is not judged
 - plan_r8_overshoot: not built yet: the stability cross-check against the overshoot of a transient step (design review R8)
 - plan_bootstrap_stress: unmet plan budget: largest Vgs, Vgd or Vds of a bootstrap device 1.47 V at ss_cold_hv (ss, 1.32 V, -20 C, a crossed corner; bootstrap_stress bench, schematic, make crossed), against 1.45 V; 1.43 V at ff_cold
 - plan_loop_switch_ron: unmet plan budget: in-loop switch resistance 319 ohm at ss_cold_xp (ss, 1.08 V, -20 C with the bcs passives, a crossed corner; switch_ron bench, schematic with wire estimates, make crossed), against 300 ohm; 291 ohm at ss_hot and 252 ohm at ss_cold (make blocks)
