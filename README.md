@@ -23,20 +23,20 @@ One fully differential folded-cascode OTA with an NMOS input pair serves both ch
 
 ## Results
 
-The core (OTA, CMFB and both channels) is drawn by layout/core.py, passes DRC and LVS, and returns to every whole-circuit bench as its extracted netlist. Bias, reference and phase generator are still schematics with estimated wire loads. Every figure below is on the extracted core, from one of three runs of the same circuit: (c) the CI run of commit 1975554 on a clean clone, (a) `signoff sim` of commit 1975554, (b) `signoff sim` of commit c9c5d69. With the model and the control logic not built, the best verdict signoff/sample_hold.toml can give is SIGNOFF OPEN; signoff/core.toml ended SIGNOFF PASS.
+The core (OTA, CMFB and both channels) is drawn by layout/core.py, passes DRC and LVS, and returns to every whole-circuit bench as its extracted netlist. Bias, reference and phase generator are still schematics with estimated wire loads. Every figure below is on the extracted core, from the CI run of commit 14bfe84 on a clean clone (2026-12-20), which gave the same figures as the earlier `signoff sim` runs that the datasheet names. With the model and the control logic not built, the best verdict signoff/sample_hold.toml can give is SIGNOFF OPEN; signoff/core.toml ended SIGNOFF PASS.
 
 | Row | Limit | tt | Worst corner | Bench |
 |---|---|---|---|---|
-| SFDR, 0.9 Vpp at 4.84375 MHz | at least 64 dB | 76.71 dB (a) | 66.93 dB at ss_hot (b) | sfdr |
-| Hold settling error at 40 ns | at most 0.05% | 0.01288 % (c) | 0.01489 % at ss_hot (c) | settling |
-| Output noise, sampling plus hold (.noise estimate) | at most 200 uV | judged at ss_hot only | 131.8 uV at ss_hot (c) | noise |
-| OTA phase margin in hold | at least 60 deg | 76.17 deg (a) | 69.85 deg at ff_cold (a) | stability |
-| CMFB loop margin | at least 55 deg | 99.93 deg (a) | 91.46 deg at ss_cold (a) | stability |
-| Output common mode at 1.5 us | at most 10 mV | 0.3789 mV (a) | 2.97 mV at ss_cold (a) | startup |
-| Power at 20 MS/s | at most 3.6 mW | 1.986 mW (a) | 2.347 mW at ff_cold (a) | sfdr |
-| Held output against sampled input | at most 5 mV | 1.634 mV (a) | 2.362 mV at ss_hot (a) | function |
-| Interleave image spur, worst of 20 mismatch samples | at most -60 dBc | -72.35 dBc (b) | judged at tt only | mismatch |
-| fs/2 spur from the offset difference, worst of 20 samples (own row) | at most -64 dBc | -66.94 dBc (b) | judged at tt only | mismatch |
+| SFDR, 0.9 Vpp at 4.84375 MHz | at least 64 dB | 76.71 dB | 66.93 dB at ss_hot | sfdr |
+| Hold settling error at 40 ns | at most 0.05% | 0.01288 % | 0.01489 % at ss_hot | settling |
+| Output noise, sampling plus hold (.noise estimate) | at most 200 uV | judged at ss_hot only | 131.8 uV at ss_hot | noise |
+| OTA phase margin in hold | at least 60 deg | 76.17 deg | 69.85 deg at ff_cold | stability |
+| CMFB loop margin | at least 55 deg | 99.93 deg | 91.46 deg at ss_cold | stability |
+| Output common mode at 1.5 us | at most 10 mV | 0.3789 mV | 2.97 mV at ss_cold | startup |
+| Power at 20 MS/s | at most 3.6 mW | 1.986 mW | 2.347 mW at ff_cold | sfdr |
+| Held output against sampled input | at most 5 mV | 1.634 mV | 2.362 mV at ss_hot | function |
+| Interleave image spur, worst of 20 mismatch samples | at most -60 dBc | -72.35 dBc | judged at tt only | mismatch |
+| fs/2 spur from the offset difference, worst of 20 samples (own row) | at most -64 dBc | -66.94 dBc | judged at tt only | mismatch |
 
 The SFDR at every corner is set by a spur at fs/2 from an offset difference between the drawn channels (about 90 uV at tt, 285 uV at ss_hot); the datasheet gives the cause found so far.
 
@@ -78,4 +78,4 @@ While designing, `make sim BENCH=function CORNER=tt` runs one bench at one corne
 
 ## CI
 
-`.ci/run` checks the tools, makes the Python environment and runs `make test`, printing the time of each stage and the total. The CI run that landed commit c9c5d69 passed in 3795 s (63 minutes) on the CI machine, against the plan's estimate of 50 to 60 minutes for the finished project; the model and the control logic are still to come. An earlier clean-clone run on 8 cores here took 24 s for the Python environment, 7 s for pytest, 129 s for the block benches and 324 s for signoff/core.toml. On the extracted core a whole-circuit run takes about twice as long as on the schematic (an sfdr run about 30 minutes on a loaded machine), so the whole-circuit benches carry time-outs of 60 to 120 minutes.
+`.ci/run` checks the tools, makes the Python environment and runs `make test`, printing the time of each stage and the total. On 8 cores, in a fresh clone of commit 14bfe84 with an empty HOME, it took 4104 s (68 minutes): 32 s for the Python environment, 9 s for pytest, 116 s for the block benches, 259 s for signoff/core.toml and 3677 s for signoff/sample_hold.toml. The CI run that landed commit c9c5d69 took 3795 s. The plan estimates 50 to 60 minutes for the finished project, and the model and the control logic are still to come. On the extracted core a whole-circuit run takes about twice as long as on the schematic (an sfdr run about 30 minutes on a loaded machine), so the whole-circuit benches carry time-outs of 60 to 120 minutes.

@@ -4,7 +4,7 @@ severn-hold is a two-channel time-interleaved sample-and-hold for a 20 MS/s imag
 
 The core (OTA, CMFB and both channels) is drawn by layout/core.py and passes DRC and LVS. Its extracted netlist, with wiring capacitance, is what every whole-circuit bench simulates. Bias, reference and phase generator are not drawn yet and are simulated as schematics with estimated wire loads.
 
-Every figure below names its run. The circuit, the benches and the drawn geometry are the same in all of them (no design, bench or layout change between commits 1975554 and c9c5d69):
+Every figure below names its run. The circuit, the benches and the drawn geometry are the same in all of them (no design, bench or layout change between commits 1975554 and 14bfe84):
 
 | Run | Figures | Netlist |
 |---|---|---|
@@ -13,6 +13,7 @@ Every figure below names its run. The circuit, the benches and the drawn geometr
 | `signoff sim` of commit c9c5d69, 2026-12-20 | SFDR and power at ss_hot and ss_cold; mismatch at tt, 20 samples | extracted core |
 | `make sfdr-sample SAMPLE=20`, `make fullscale`, `make mismatch-corners`, commit c9c5d69 | SFDR with mismatch at tt, full-scale SFDR, mismatch at the other corners | extracted core |
 | `make crossed` | crossed corners | schematic with estimated wire loads |
+| CI run of commit 14bfe84 on a clean clone, 2026-12-20 (green; sample_hold SIGNOFF OPEN, core SIGNOFF PASS) | every row of signoff/sample_hold.toml and signoff/core.toml | extracted core |
 
 ## Operating conditions
 
@@ -47,21 +48,21 @@ While rst_n is low the divider holds channel A in track and channel B in hold. B
 
 ## Performance
 
-Every binding row at the four locked corners (tt: 1.2 V, 27 C; ss_hot: 1.08 V, 85 C; ss_cold: 1.08 V, -20 C; ff_cold: 1.32 V, -20 C), all on the extracted core. (c) marks the CI run of commit 1975554, (a) `signoff sim` of commit 1975554, (b) `signoff sim` of commit c9c5d69.
+Every binding row at the four locked corners (tt: 1.2 V, 27 C; ss_hot: 1.08 V, 85 C; ss_cold: 1.08 V, -20 C; ff_cold: 1.32 V, -20 C), all on the extracted core, from the CI run of commit 14bfe84. The earlier runs of the table above gave the same figures to the digits shown. signoff's table labels these rows "met on the schematic", while the netlist of each run (cells.spice) holds the core as extracted by the project; bias, reference and phase generator are schematics.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| SFDR, 0.9 Vpp at 4.84375 MHz (dB) | at least 64 | 76.71 (a) | 66.93 (b) | 69.51 (b) | 77.84 (a) |
-| Power at 20 MS/s (mW) | at most 3.6 at tt | 1.986 (a) | 1.676 (b) | 1.676 (b) | 2.347 (a) |
-| Settling error 40 ns into hold (%) | at most 0.05 | 0.01288 (c) | 0.01489 (c) | 0.01088 (c) | 0.0115 (c) |
-| Held output against sampled input (mV) | at most 5 | 1.634 (a) | 2.362 (a) | 1.742 (a) | 1.46 (a) |
-| Output pedestal across the swing (mV) |  | 0.8695 (a) | 0.6436 (a) | 0.5082 (a) | 1.005 (a) |
-| OTA phase margin in hold, worse of two levels (deg) | at least 60 | 76.17 (a) | 77.82 (a) | 77.82 (a) | 69.85 (a) |
-| CMFB loop margin, worse of two levels (deg) | at least 55 | 99.93 (a) | 97.01 (a) | 91.46 (a) | 101.8 (a) |
-| Output common mode at 1.5 us, worse of two releases (mV) | at most 10 | 0.3789 (a) | 0.7557 (a) | 2.97 (a) | 0.2591 (a) |
-| Output noise, sampling plus hold, .noise estimate (uV rms) | at most 200 at ss_hot | not judged | 131.8 (c) | not judged | not judged |
-| Non-overlap gap, shortest of four lines (ns) | at least 0.5 (own row) | 0.6536 (a) | 0.8489 (a) | 0.8889 (a) | 0.5368 (a) |
-| Non-overlap gap, longest of four lines (ns) | at most 1.0 (own row) | 0.6853 (a) | 0.8986 (a) | 0.9391 (a) | 0.5592 (a) |
+| SFDR, 0.9 Vpp at 4.84375 MHz (dB) | at least 64 | 76.71 | 66.93 | 69.51 | 77.84 |
+| Power at 20 MS/s (mW) | at most 3.6 at tt | 1.986 | 1.676 | 1.676 | 2.347 |
+| Settling error 40 ns into hold (%) | at most 0.05 | 0.01288 | 0.01489 | 0.01088 | 0.0115 |
+| Held output against sampled input (mV) | at most 5 | 1.634 | 2.362 | 1.742 | 1.46 |
+| Output pedestal across the swing (mV) |  | 0.8695 | 0.6436 | 0.5082 | 1.005 |
+| OTA phase margin in hold, worse of two levels (deg) | at least 60 | 76.17 | 77.82 | 77.82 | 69.85 |
+| CMFB loop margin, worse of two levels (deg) | at least 55 | 99.93 | 97.01 | 91.46 | 101.8 |
+| Output common mode at 1.5 us, worse of two releases (mV) | at most 10 | 0.3789 | 0.7557 | 2.97 | 0.2591 |
+| Output noise, sampling plus hold, .noise estimate (uV rms) | at most 200 at ss_hot | not judged | 131.8 | not judged | not judged |
+| Non-overlap gap, shortest of four lines (ns) | at least 0.5 (own row) | 0.6536 | 0.8489 | 0.8889 | 0.5368 |
+| Non-overlap gap, longest of four lines (ns) | at most 1.0 (own row) | 0.6853 | 0.8986 | 0.9391 | 0.5592 |
 
 The noise is an estimate from .noise, because ngspice has no periodic noise analysis and its devices make no noise in a transient. The estimate adds the noise across the sampling capacitors in track to the noise at the sub-ADC load in hold, with the sensor's 200 ohm included. The extracted netlist renumbers devices, so the split by block comes from the noise bench at tt on the schematic with estimated wire loads (`signoff sim` of commit c0f995f):
 
@@ -79,7 +80,7 @@ The noise is an estimate from .noise, because ngspice has no periodic noise anal
 
 ![Output spectrum at ss_hot, the worst corner, sfdr bench, extracted core, signoff sim of commit c9c5d69 (doc/plots/spectrum.py)](plots/spectrum_ss_hot.png)
 
-At every corner the largest spur of the extracted core is at fs/2, without any mismatch: -76.7 dBc at tt, -77.8 dBc at ff_cold, -69.5 dBc at ss_cold and -66.9 dBc at ss_hot. It is an offset difference between the drawn channels of about 90 uV at tt and 285 uV at ss_hot, and it sets the SFDR at every corner; the third harmonic is at -90.4 dBc at tt and -80.2 dBc at ss_hot. On the schematic the same bench gave 81.2 dB at ss_hot and 94.0 dB at ss_cold. So SFDR meets its 64 dB row at every corner with 2.9 dB to spare at ss_hot, and misses the 70 dB stretch row at ss_hot and ss_cold. The extracted capacitances point to the top-plate routing of the sampling array (see the layout failure notes); it is not repaired in this revision.
+At every corner the largest spur of the extracted core is at fs/2, without any mismatch: -76.7 dBc at tt, -77.8 dBc at ff_cold, -69.5 dBc at ss_cold and -66.9 dBc at ss_hot. It is an offset difference between the drawn channels of about 90 uV at tt and 285 uV at ss_hot, and it sets the SFDR at every corner; the third harmonic is at -90.4 dBc at tt and -80.2 dBc at ss_hot. On the schematic the same bench gave 81.2 dB at ss_hot and 94.0 dB at ss_cold. So SFDR meets its 64 dB row at every corner with 2.9 dB to spare at ss_hot. The 70 dB stretch row is judged at tt only, where it is met; ss_hot and ss_cold fall below 70 dB. The extracted capacitances point to the top-plate routing of the sampling array (see the layout failure notes); it is not repaired in this revision.
 
 ![Settling error against time at ss_hot, settling bench, extracted core, CI run of commit 1975554](plots/settling_ss_hot.png)
 
@@ -164,7 +165,7 @@ From the block benches at the locked corners (`make blocks` in the CI run of com
 
 ## Layout
 
-The core measures 238,184 um2 (signoff's bounding-box area, signoff/core.toml in the CI run of commit 1975554) and carries 8,025 fF of wiring capacitance. DRC has zero errors and LVS matches 28 ports. The input pair is a common-centroid ABBA row with a dummy at each end. The sampling capacitors of both channels are one array of 64 unit MIMs of 11.11 um inside a ring of dummies, and channel A is drawn as the mirror image of channel B about the OTA's axis. The core's own row (core_hold: both channels hold DC levels from bench phases, extracted, at tt, ss_hot and ff_cold) reads between 1.38 mV and 2.53 mV against 5 mV, worst at ss_hot. signoff/core.toml ended SIGNOFF PASS in that run, with the planted array_column fault caught by LVS.
+The core measures 238,184 um2 (signoff's bounding-box area, signoff/core.toml in the CI runs of commits 1975554 and 14bfe84) and carries 8,025 fF of wiring capacitance. DRC has zero errors and LVS matches 28 ports. The input pair is a common-centroid ABBA row with a dummy at each end. The sampling capacitors of both channels are one array of 64 unit MIMs of 11.11 um inside a ring of dummies, and channel A is drawn as the mirror image of channel B about the OTA's axis. The core's own row (core_hold: both channels hold DC levels from bench phases, extracted, at tt, ss_hot and ff_cold) reads between 1.38 mV and 2.53 mV against 5 mV, worst at ss_hot. signoff/core.toml ended SIGNOFF PASS in both runs, with the planted array_column fault caught by LVS.
 
 ![Core layout (layout/core.py)](plots/layout.png)
 
@@ -177,7 +178,7 @@ The core measures 238,184 um2 (signoff's bounding-box area, signoff/core.toml in
 
 ## Not met or not built
 
-Each item below is in signoff/pending, with its best figure, in the same revision as this document. The SFDR stretch row of the specification (at least 70 dB, printed and gating nothing) is missed on the extracted core at ss_hot (66.93 dB) and ss_cold (69.51 dB); its cause is the fs/2 spur under plan_offset_difference.
+Each item below is in signoff/pending, with its best figure, in the same revision as this document. The specification judges its SFDR stretch row (at least 70 dB) at tt only, where the extracted core meets it with 76.71 dB; at ss_hot (66.93 dB) and ss_cold (69.51 dB) the SFDR lies below 70 dB because of the fs/2 spur under plan_offset_difference.
 
 - sample_hold:spec:model_sndr: not built yet: the real-number SystemVerilog model and the block runs that feed it come after the drawn core
 - sample_hold:spec:model_agreement: not built yet: needs the real-number model; transistor SFDR at tt is 76.7 dB on the extracted core (sfdr bench, signoff sim of commit 1975554)
