@@ -4,7 +4,7 @@ severn-hold is a two-channel time-interleaved sample-and-hold for a 20 MS/s imag
 
 The core (OTA, CMFB and both channels) is drawn by layout/core.py and passes DRC and LVS. Its extracted netlist, with wiring capacitance, is what every whole-circuit bench simulates. Bias, reference and phase generator are not drawn yet and are simulated as schematics with estimated wire loads.
 
-Every figure below names its run. The circuit, the benches and the drawn geometry are the same in all of them (no design, bench or layout change between commits 1975554 and 14bfe84):
+Every figure below names its run. The circuit and the benches are the same in all of them: between commits 1975554 and 14bfe84 nothing under design/ or benches/ changed, and the one change to layout/core.py (two routines merged into one) left the GDS unchanged by an XOR, which the CI run of 14bfe84 bears out with the same figures to the digits shown:
 
 | Run | Figures | Netlist |
 |---|---|---|
@@ -121,7 +121,7 @@ The sfdr bench reads the fs/2 and image spurs from the spectrum. Where a spur se
 | Third harmonic (dBc) | -75.22 | -87.56 |
 | Fifth harmonic (dBc) | -85.68 | -92.28 |
 
-At ss_hot the third harmonic grows by 5 dB from 0.9 Vpp to 1.0 Vpp (-80.2 dBc to -75.2 dBc), as the OTA's output stack nears its headroom at the 0.25 V peaks; the fs/2 spur of the channel offset difference still sets the SFDR.
+At ss_hot the third harmonic grows by 5 dB from 0.9 Vpp to 1.0 Vpp (-80.2 dBc to -75.2 dBc), which points to the OTA's output stack nearing its headroom at the 0.25 V peaks; no run checked the margin at 1.0 Vpp. The fs/2 spur of the channel offset difference still sets the SFDR.
 
 `make crossed` runs each block's shortest bench at the crossings that the specification's ranges allow: ss at 1.32 V and -20 C (ss_cold_hv), ff at 1.08 V and 85 C (ff_hot_lv), sf and fs at 1.08 V at both temperature ends, and the slow and fast corners with the opposite res, cap and hbt corners (ss_hot_xp, ss_cold_xp, ff_cold_xp). Figures are schematic, with estimated wire loads.
 

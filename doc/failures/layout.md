@@ -56,6 +56,6 @@ Some p and n differences are still left. Channel A's p plates lie in the outer c
 
 On the extracted core the largest spur of the sfdr bench is at fs/2 at every corner, without any mismatch: -76.7 dBc at tt and -66.9 dBc at ss_hot, where the schematic gives 81.2 dB SFDR. With mismatch, the mean of the signed offset difference A - B over 20 samples is -122 uV at tt, -337 uV at ss_hot, -279 uV at ss_cold and +52 uV at ff_cold, and at ss_hot 5 of the 20 samples put the fs/2 spur above -64 dBc (worst -62.6 dBc, 473 uV).
 
-Cause: each top-plate track runs between that net's two mirrored columns of the array, so its length follows the column order a_p, b_p, b_n, a_n. Channel A's p-side top plate carries 128.5 fF to vss against 110.3 fF on its n side (18.2 fF more), and channel B's 118.2 fF against 112.8 fF (5.4 fF more). In hold the summing nodes sit at a common mode away from vcmi, where the top plates were charged in track, so each channel takes a differential offset in proportion to its own p - n difference, and the two channels differ. A scratch run at ss_hot with 12.8 fF added from A's n-side top plate to vss in the extracted netlist moved A's offset by +340 uV in both samples tried and left B's within 4 uV: A - B went from -315 uV to +21 uV (sample 1) and from -299 uV to +39 uV (sample 2). The step of about 27 uV per fF points to a summing-node common mode some 80 mV from vcmi at ss_hot.
+Cause: each top-plate track runs between that net's two mirrored columns of the array, so its length follows the column order a_p, b_p, b_n, a_n. Channel A's p-side top plate carries 128.5 fF to vss against 110.3 fF on its n side (18.2 fF more), and channel B's 118.2 fF against 112.8 fF (5.4 fF more). In hold the summing nodes sit at a common mode away from vcmi, where the top plates were charged in track, so each channel takes a differential offset in proportion to its own p - n difference, and the two channels differ. A scratch run at ss_hot with 12.8 fF added from A's n-side top plate to vss in the extracted netlist moved A's offset by +340 uV in both samples tried and left B's within 5 uV: A - B went from -315 uV to +21 uV (sample 1) and from -299 uV to +39 uV (sample 2). The step of about 27 uV per fF points to a summing-node common mode some 80 mV from vcmi at ss_hot.
 
 Fix, to be drawn and run at every corner with mismatch: give all four top-plate tracks the same length and neighbours (each track carried across the whole array, the shorter ones extended on their own shields), so that the strays of the p and n sides match in both channels; and find why the summing-node common mode in hold sits so far from vcmi at ss_hot (not traced; the output common mode is known to sit 20 mV to 30 mV below vocm at tt), since a smaller distance shrinks the offset whatever strays are left.
