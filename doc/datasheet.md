@@ -173,7 +173,7 @@ The core measures 238,184 um2 (signoff's bounding-box area, signoff/core.toml in
 
 - The first 18 samples (900 ns) after rst_n rises are not valid. Channel A's input switches have no off phase under reset, so their boost capacitors start empty.
 - Each held value carries a fraction of a percent of the other channel's previous value, the same for both channels, so it shapes the frequency response and makes no spur.
-- Bootstrapped devices sit in the p-substrate. Their gate-to-bulk and drain-to-bulk voltages exceed the model's 1.6 V flags at ff_cold, while the gate oxide sees only Vgs. Vgs, Vgd and Vds of every bootstrap device stay at or below 1.43 V (bootstrap_stress bench, ff_cold, schematic).
+- Bootstrapped devices sit in the p-substrate. Their gate-to-bulk and drain-to-bulk voltages exceed the model's 1.6 V flags at ff_cold, while the gate oxide sees only Vgs. Vgs, Vgd and Vds of every bootstrap device stay at or below 1.42 V at the locked corners (bootstrap_stress bench, worst at ff_cold, schematic) and reach 1.47 V at the crossed corner ss_cold_hv.
 - The boosted pairs lift their boost capacitors from vcmi, so the reference ladder runs at 400 uA to keep vcmi within a few millivolts.
 
 ## Not met or not built
@@ -199,5 +199,5 @@ Each item below is in signoff/pending, with its best figure, in the same revisio
 - plan_output_pedestal: unmet plan budget: signal-dependent output pedestal 0.87 mV differential across the swing at tt and 1.01 mV at ff_cold on the extracted core (function bench pedestal_span_mv, signoff sim of commit 1975554; 0.21 mV at tt on the schematic), against 0.1 mV
 - plan_offset_difference: unmet plan budget: channel offset difference up to 286 uV over the 20 mismatch samples at tt and 473 uV at ss_hot on the extracted core (mismatch bench offset_diff_uv, signoff sim and make mismatch-corners of commit c9c5d69), against 80 uV; a systematic part from unequal top-plate strays of the drawn channels (mean of A - B -122 uV at tt, -337 uV at ss_hot) is not yet repaired; the fs/2 spur is -66.9 dBc at tt, inside the project's own -64 dBc row, and -62.6 dBc at ss_hot, where that row is not judged
 - plan_r8_overshoot: not built yet: the stability cross-check against the overshoot of a transient step (design review R8)
-- plan_bootstrap_stress: unmet plan budget: largest Vgs, Vgd or Vds of a bootstrap device 1.47 V at ss_cold_hv (ss, 1.32 V, -20 C, a crossed corner; bootstrap_stress bench, schematic, make crossed), against 1.45 V; 1.43 V at ff_cold
+- plan_bootstrap_stress: unmet plan budget: largest Vgs, Vgd or Vds of a bootstrap device 1.47 V at ss_cold_hv (ss, 1.32 V, -20 C, a crossed corner; bootstrap_stress bench, schematic, make crossed), against 1.45 V; 1.42 V at ff_cold (make blocks)
 - plan_loop_switch_ron: unmet plan budget: in-loop switch resistance 319 ohm at ss_cold_xp (ss, 1.08 V, -20 C with the bcs passives, a crossed corner; switch_ron bench, schematic with wire estimates, make crossed), against 300 ohm; 291 ohm at ss_hot and 252 ohm at ss_cold (make blocks)
