@@ -9,7 +9,7 @@ export PYTHON_EXE ?= /opt/eda/bin/python3
 comma := ,
 SHELL := /bin/bash
 
-.PHONY: all setup layout extracted layout-plot settling-plot test pytest blocks signoff spectrum sim crossed fullscale mismatch-corners sfdr-sample clean
+.PHONY: FORCE control all setup layout extracted layout-plot settling-plot test pytest blocks signoff spectrum sim crossed fullscale mismatch-corners sfdr-sample release flow clean
 
 all: test
 
@@ -36,6 +36,23 @@ $(EXTRACTED): $(GDS) layout/merge_parallel.py $(wildcard design/*.sp)
 
 extracted: $(EXTRACTED)
 
+# Control gates on the kit's standard cells, for the function deck; never committed.
+# READY_PERIODS defaults to the RTL's own value, which the logic bench checks.
+STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+READY_PERIODS ?= $(shell sed -n 's/.*parameter int READY_PERIODS = \([0-9]*\).*/\1/p' rtl/control.sv)
+CONTROL_SPICE := build/control/control.sp
+
+build/control/ready_periods: FORCE
+	@mkdir -p $(dir $@)
+	@echo $(READY_PERIODS) | cmp -s - $@ || echo $(READY_PERIODS) > $@
+
+$(CONTROL_SPICE): rtl/control.sv synth/gates.py build/control/ready_periods
+	python3 synth/gates.py rtl/control.sv $@ --ready-periods $(READY_PERIODS) \
+		--liberty $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib \
+		--kit-spice $(STDCELL)/spice/sg13g2_stdcell.spice
+
+control: $(CONTROL_SPICE)
+
 # Layout picture for the datasheet
 layout-plot: layout
 	$(PYTHON_EXE) doc/plots/layout.py $(GDS) doc/plots/layout.png
@@ -57,7 +74,7 @@ blocks: setup
 
 # Whole sign-off run of every configuration, each timed
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-signoff: setup extracted
+signoff: setup extracted control
 	@status=0; for config in $(CONFIGS); do \
 		start=$$(date +%s); \
 		PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run $$config || status=1; \
@@ -71,7 +88,7 @@ SFDR_RECORD := --cycles 31 --length 128
 
 # Main job: whole circuit on the extracted core, SFDR and its spectrum plot at one corner
 # (make spectrum CORNER=ss_hot writes doc/plots/spectrum_ss_hot.png)
-spectrum: setup extracted
+spectrum: setup extracted control
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(CONFIG) sfdr --corner $(CORNER) --out build/runs/spectrum_$(CORNER)
 	PYTHONPATH=$(CURDIR) $(PYTHON) doc/plots/spectrum.py $(SFDR_RECORD) --title "sfdr bench, extracted core, $(CORNER)" \
 		build/runs/spectrum_$(CORNER)/spec/sfdr/$(CORNER)/sfdr.txt doc/plots/spectrum_$(CORNER).png
@@ -79,7 +96,7 @@ spectrum: setup extracted
 # One bench at one corner while designing: make sim BENCH=function CORNER=tt
 BENCH ?= function
 CORNER ?= tt
-sim: setup extracted
+sim: setup extracted control
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # RUNS OUTSIDE CI
@@ -92,19 +109,27 @@ run = @set -o pipefail; mkdir -p build/runs; PATH=$(CURDIR)/$(VENV)/bin:$$PATH s
 	2>&1 | tee build/runs/$(2).log
 
 # Each block's shortest bench at the crossed corners
-crossed: setup
+crossed: setup extracted control
 	$(call run,$(EXTRA) $(BLOCK_BENCHES) --corner $(CROSSED_CORNERS),crossed)
 
 # Full-scale input (1.0 Vpp) at the slow corners
-fullscale: setup
+fullscale: setup extracted control
 	$(call run,$(CONFIG) sfdr --corner ss_hot$(comma)ss_cold --at amplitude=0.5,fullscale)
 
 # Image spur, offset difference and skew with 20 samples at the other locked corners
-mismatch-corners: setup
+mismatch-corners: setup extracted control
 	$(call run,$(EXTRA) mismatch --corner ss_hot$(comma)ss_cold$(comma)ff_cold --samples 20,mismatch_corners)
 
+# Control logic through the kit's OpenROAD flow at its slow and fast corners, work in build/flow/orfs
+flow:
+	$(call timed,flow,bash flow/run.sh)
+
+# First valid sample after an early and a late divider release at the slowest start-up corner
+release: setup extracted control
+	$(call run,$(EXTRA) release --corner ss_cold,release)
+
 # The sfdr bench with mismatch samples 1 to SAMPLE at tt; sample SAMPLE is the one read
-sfdr-sample: setup
+sfdr-sample: setup extracted control
 	@test -n "$(SAMPLE)" || { echo "give the worst mismatch sample: make sfdr-sample SAMPLE=N"; exit 1; }
 	$(call run,$(EXTRA) sfdr --corner tt --samples $(SAMPLE),sfdr_sample)
 

@@ -1,7 +1,7 @@
 mismatch: whole sample-and-hold, channel gain, offset and sampling instant of one mismatch sample
 .include $ROOT/benches/bench_models.sp
 .include $ROOT/design/core.sp
-.include $ROOT/design/sample_hold.sp
+.include $ROOT/design/sample_hold_analog.sp
 
 * SUPPLY AND REFERENCE CURRENT
 vdd vdd 0 pwl(0 0 100n {vdd})
@@ -18,10 +18,12 @@ xbuf sig vinp vinn sensor_buffer
 
 * CLOCK AND RESET
 xclk clk clock_source period=50n delay=119.9n
-xrst rst_n reset_source trelease=155n
+* The divider is released just after a falling clk edge, where the control block's synchroniser
+* releases it, and every stimulus below counts from that release.
+xrst divider_rst_n reset_source trelease=145.2n
 
 * DEVICE AND SUB-ADC LOADS
-xdut vdd 0 vinp vinn clk rst_n iref outap outan outbp outbn hold_a hold_b sample_hold
+xdut vdd 0 vinp vinn clk divider_rst_n iref outap outan outbp outbn hold_a hold_b sample_hold_analog
 xloada outap outan 0 adc_load
 xloadb outbp outbn 0 adc_load
 

@@ -1,7 +1,7 @@
 settling: whole sample-and-hold, full-swing step into an extended hold on each channel and polarity
 .include $ROOT/benches/bench_models.sp
 .include $ROOT/design/core.sp
-.include $ROOT/design/sample_hold.sp
+.include $ROOT/design/sample_hold_analog.sp
 
 * SUPPLY AND REFERENCE CURRENT
 vdd vdd 0 pwl(0 0 100n {vdd})
@@ -24,7 +24,9 @@ vcases cases 0 pwl(0n 0 1069.9n 0 1070.1n {vdd} 1094.9n {vdd} 1095.1n 0 1119.9n 
 + 2595.1n 0)
 bclock clocksrc 0 v = time < 1050n ? v(regular) : v(cases)
 rclock clocksrc clk 100
-xrst rst_n reset_source trelease=155n
+* The divider is released just after a falling clk edge, where the control block's synchroniser
+* releases it, and every stimulus below counts from that release.
+xrst divider_rst_n reset_source trelease=145.2n
 
 * INPUT
 * Samples at 1070, 1120, 1170, 1220 ns hold -0.45 V; A steps to +0.45 V at 1270 ns, B at 1620 ns,
@@ -35,7 +37,7 @@ vsig sig 0 pwl(0n -0.45 1225n -0.45 1226n +0.45 1275n +0.45 1276n -0.45 1575n -0
 xbuf sig vinp vinn sensor_buffer
 
 * DEVICE AND SUB-ADC LOADS
-xdut vdd 0 vinp vinn clk rst_n iref outap outan outbp outbn hold_a hold_b sample_hold
+xdut vdd 0 vinp vinn clk divider_rst_n iref outap outan outbp outbn hold_a hold_b sample_hold_analog
 xloada outap outan 0 adc_load
 xloadb outbp outbn 0 adc_load
 

@@ -1,7 +1,7 @@
 startup: whole sample-and-hold from a 100 ns supply ramp, output common mode and vocm at 1.5 us, early and late reset release
 .include $ROOT/benches/bench_models.sp
 .include $ROOT/design/core.sp
-.include $ROOT/design/sample_hold.sp
+.include $ROOT/design/sample_hold_analog.sp
 
 * SUPPLY RAMP AND REFERENCE CURRENT
 vdd vdd 0 pwl(0 0 100n {vdd})
@@ -12,19 +12,20 @@ vsig sig 0 0
 xbuf sig vinp vinn sensor_buffer
 
 * CLOCK AND RESET
-* The clock runs from the end of the ramp. The first run releases reset 100 ns later, the
-* second holds it until 1.0 us, so the common mode must already be in place under reset.
+* The clock runs from the end of the ramp. The first run releases the divider 100 ns later, the
+* second holds it until 1.0 us, so the common mode must already be in place under reset. Both
+* releases come just after a falling clk edge, where the control block's synchroniser releases it.
 xclk clk clock_source period=50n delay=119.9n
-xrst rst_n reset_source trelease=195n
+xrst divider_rst_n reset_source trelease=195.2n
 .csparam vdd={vdd}
 
 * DEVICE AND SUB-ADC LOADS
-xdut vdd 0 vinp vinn clk rst_n iref outap outan outbp outbn hold_a hold_b sample_hold
+xdut vdd 0 vinp vinn clk divider_rst_n iref outap outan outbp outbn hold_a hold_b sample_hold_analog
 xloada outap outan 0 adc_load
 xloadb outbp outbn 0 adc_load
 
 .control
-save v(outap) v(outan) v(outbp) v(outbn) v(xdut.vocm) v(rst_n)
+save v(outap) v(outan) v(outbp) v(outbn) v(xdut.vocm) v(divider_rst_n)
 
 * EARLY RELEASE
 * The settled values at 3 us serve both runs, since the late release reaches the same state.
@@ -41,8 +42,8 @@ set worst = 0
 set vocm_worst = 0
 set released = 0
 
-foreach release 195n 1000n
-  if $release = 1000n
+foreach release 195.2n 995.2n
+  if $release = 995.2n
     let edge_end = $release + 200p
     alter @v.xrst.vpwl[pwl] = [ 0 0 $release 0 $&edge_end $&vdd ]
     tran 0.1n 1550n 0 0.25n uic
@@ -52,7 +53,7 @@ foreach release 195n 1000n
   meas tran cma_early avg cma from=1450n to=1550n
   meas tran cmb_early avg cmb from=1450n to=1550n
   meas tran vocm_early avg v(xdut.vocm) from=1450n to=1550n
-  meas tran rst_high find v(rst_n) at=1100n
+  meas tran rst_high find v(divider_rst_n) at=1100n
   let cm_error = 1000 * max(abs(cma_early - $cma_final), abs(cmb_early - $cmb_final))
   let vocm_error = 1000 * abs(vocm_early - $vocm_final)
   echo release at $release: cm_error $&cm_error mV, vocm error $&vocm_error mV

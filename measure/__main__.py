@@ -12,7 +12,7 @@ import sys
 
 import numpy as np
 
-from .held import held_samples, record
+from .held import first_valid, held_samples, record, strobed_samples
 from .interleave import channel_line, image_spur_dbc, nyquist_spur_dbc
 from .noise import grouped, read_totals
 from .settling import settling_error_pct
@@ -30,17 +30,25 @@ def emit(name, value):
 
 
 def bench_function(folder, arguments):
-    table = read_table(os.path.join(folder, "function.txt"), ["sig", "outa", "outb", "hold_a", "hold_b"])
-    samples = held_samples(table)[arguments.skip:]
-    if len(samples) < arguments.samples:
-        raise ValueError(f"{len(samples)} samples held after the first {arguments.skip}, {arguments.samples} expected")
-    samples = samples[:arguments.samples]
+    columns = ["sig", "outa", "outb", "hold_a", "hold_b", "divider_rst_n", "ready", "strobe_a", "strobe_b"]
+    table = read_table(os.path.join(folder, "function.txt"), columns)
+    strobes, misses, ready = strobed_samples(table, arguments.samples)
+    emit("strobe_misses", misses)
+    if ready is None:
+        raise ValueError("ready never rises")
+    release = crossings(table["time"], table["divider_rst_n"], midlevel(table["hold_a"]), rising=True)
+    if release.size == 0 or release[0] > ready:
+        raise ValueError("the divider is not released before ready")
+    emit("ready_delay_ns", 1e9 * (ready - release[0]))
 
-    errors = {channel: [s.output - s.input for s in samples if s.channel == channel] for channel in "ab"}
+    errors = {channel: [s.value - s.sample.input for s in strobes if s.channel == channel] for channel in "ab"}
     for channel in "ab":
+        if not errors[channel]:
+            raise ValueError(f"no strobe of channel {channel} found its held value")
         emit(f"error_{channel}_mv", 1e3 * max(abs(e) for e in errors[channel]))
-    emit("error_mv", 1e3 * max(abs(s.output - s.input) for s in samples))
+    emit("error_mv", 1e3 * max(abs(s.value - s.sample.input) for s in strobes))
 
+    samples = [s.sample for s in strobes]
     highest = max(samples, key=lambda s: s.input)
     lowest = min(samples, key=lambda s: s.input)
     pedestal_pos = 1e3 * (highest.output - highest.before)
@@ -48,6 +56,15 @@ def bench_function(folder, arguments):
     emit("pedestal_pos_mv", pedestal_pos)
     emit("pedestal_neg_mv", pedestal_neg)
     emit("pedestal_span_mv", abs(pedestal_pos - pedestal_neg))
+
+
+def bench_release(folder, arguments):
+    for run, release in zip(("early", "late"), arguments.releases):
+        table = read_table(os.path.join(folder, f"release_{run}.txt"), ["sig", "outa", "outb", "hold_a", "hold_b"])
+        samples = [s for s in held_samples(table) if s.instant > release]
+        index, deltas = first_valid(samples, 16, arguments.tolerance)
+        emit(f"{run}_first_valid", index)
+        emit(f"{run}_first_delta_mv", 1e3 * deltas[0])
 
 
 def bench_sfdr(folder, arguments):
@@ -173,6 +190,7 @@ BENCHES = {
     "settling": bench_settling,
     "mismatch": bench_mismatch,
     "noise": bench_noise,
+    "release": bench_release,
 }
 
 
@@ -189,6 +207,10 @@ def main(argv=None):
     parser.add_argument("--after", type=float, default=40e-9, help="settling: read time after hold begins")
     parser.add_argument("--steady", type=float, default=1e3, help="mismatch: largest slope of a steady level, V/s")
     parser.add_argument("--ramp", type=float, default=1e6, help="mismatch: smallest slope of a ramp, V/s")
+    parser.add_argument("--releases", type=float, nargs=2, default=(145.2e-9, 995.2e-9),
+                        help="release: early and late divider release, s")
+    parser.add_argument("--tolerance", type=float, default=0.5e-3,
+                        help="release: largest change of a sample's error against its repeat, V")
     arguments = parser.parse_args(argv)
     if arguments.bench == "sfdr" and (arguments.cycles is None or arguments.length is None):
         parser.error("sfdr needs --cycles and --length from the bench's record")

@@ -57,3 +57,70 @@ def record(samples, skip, length):
     if len(samples) < skip + length:
         raise ValueError(f"{len(samples)} samples held, {skip + length} needed")
     return np.array([sample.output for sample in samples[skip:skip + length]])
+
+
+@dataclass
+class Strobe:
+    channel: str
+    time: float       # rising edge, where the sub-ADC samples
+    sample: Sample    # the latest held sample when the strobe rose
+    value: float      # the strobe's own channel output at that edge
+
+
+# The strobe must rise on the first falling clk edge after its channel's hold ends
+STROBE_WINDOW = (20e-9, 30e-9)
+# Largest change of the held output between the switch opening and the strobe
+STROBE_DRIFT = 0.5e-3
+
+
+def strobed_samples(table, expected):
+    """Strobes after ready, each paired with the held sample it finds, and the misses.
+
+    A strobe misses when it rises before ready, when the latest hold to end belongs to the
+    other channel, when it is outside its window after that hold ends, or when its own
+    output has moved from the held value. Strobes short of expected count as misses.
+    """
+    time = table["time"]
+    level = midlevel(table["hold_a"])
+    ready_rise = crossings(time, table["ready"], level, rising=True)
+    if ready_rise.size == 0:
+        return [], expected, None
+    ready = float(ready_rise[0])
+
+    samples = held_samples(table)
+    if sum(1 for s in samples if s.release > ready - STROBE_WINDOW[1]) < expected:
+        raise ValueError(f"fewer than {expected} samples are held after ready")
+    edges = sorted((float(t), channel) for channel in "ab"
+                   for t in crossings(time, table[f"strobe_{channel}"], level, rising=True))
+    misses = sum(1 for t, _ in edges if t < ready)
+    strobes = []
+    for edge, channel in [(t, c) for t, c in edges if t >= ready][:expected]:
+        earlier = [s for s in samples if s.release < edge]
+        if not earlier:
+            misses += 1
+            continue
+        sample = max(earlier, key=lambda s: s.release)
+        value = float(value_at(time, table[f"out{channel}"], edge)[0])
+        delay = edge - sample.release
+        if (sample.channel != channel or not STROBE_WINDOW[0] <= delay <= STROBE_WINDOW[1]
+                or abs(value - sample.output) > STROBE_DRIFT):
+            misses += 1
+            continue
+        strobes.append(Strobe(channel=channel, time=edge, sample=sample, value=value))
+    misses += max(0, expected - len([t for t, _ in edges if t >= ready]))
+    return strobes, misses, ready
+
+
+def first_valid(samples, repeat, tolerance):
+    """Index of the first sample from which every sample's error is within tolerance of the
+    error of the sample repeat places later, which carries the same input level."""
+    deltas = [abs((later.output - later.input) - (early.output - early.input))
+              for early, later in zip(samples, samples[repeat:])]
+    for index in range(len(deltas), 0, -1):
+        if deltas[index - 1] > tolerance:
+            if index + 4 > len(deltas):
+                raise ValueError(f"fewer than four valid samples follow sample {index} in the record")
+            return index, deltas
+    if len(deltas) < 4:
+        raise ValueError(f"{len(samples)} samples held, {repeat + 4} needed")
+    return 0, deltas

@@ -9,12 +9,15 @@ VDD = 1.2
 
 
 def build(signal, edges, pedestal=0.0, gain_a=1.0, gain_b=1.0, offset_a=0.0, offset_b=0.0,
-          delay_a=0.0, delay_b=0.0, settle=None):
+          delay_a=0.0, delay_b=0.0, settle=None, ready_edge=0, strobe_owner=None, strobe_delay=PERIOD / 2):
     """Waveforms of an ideal sampler whose channel A samples on even edges.
 
     signal(t) is the differential input; each channel holds gain * signal at
     its sampling instant (edge + delay) plus offset, and adds pedestal when its
     output switch opens.  settle(t_in_hold, final, previous) shapes the hold.
+    Each strobe rises strobe_delay after its channel's hold ends and falls at the next edge;
+    strobe_owner maps a channel to the strobe line that carries its pulse.  ready rises half
+    a period after edges[ready_edge], the divider release half a period before the first edge.
     """
     end = edges[-1] + 2 * PERIOD
     time = np.arange(0.0, end, STEP)
@@ -44,11 +47,20 @@ def build(signal, edges, pedestal=0.0, gain_a=1.0, gain_b=1.0, offset_a=0.0, off
         outputs[channel][after] = value + pedestal
         previous[channel] = value + pedestal
 
+    owner = strobe_owner or {"a": "a", "b": "b"}
+    strobes = {"a": np.zeros_like(time), "b": np.zeros_like(time)}
+    for index, edge in enumerate(edges[1:], start=1):
+        channel = "a" if (index - 1) % 2 == 0 else "b"
+        strobes[owner[channel]][(time >= edge + strobe_delay) & (time < edge + PERIOD)] = VDD
+    ready = np.where(time >= edges[ready_edge] + PERIOD / 2, VDD, 0.0)
+    divider = np.where(time >= edges[0] - PERIOD / 2, VDD, 0.0)
+
     clk = np.zeros_like(time)
     for edge in edges:
         clk[(time >= edge) & (time < edge + PERIOD / 2)] = VDD
     sig = np.array([signal(t) for t in time])
-    return {"time": time, "sig": sig, "clk": clk, "outa": outa, "outb": outb, "hold_a": hold_a, "hold_b": hold_b}
+    return {"time": time, "sig": sig, "clk": clk, "outa": outa, "outb": outb, "hold_a": hold_a, "hold_b": hold_b,
+            "strobe_a": strobes["a"], "strobe_b": strobes["b"], "ready": ready, "divider_rst_n": divider}
 
 
 def regular_edges(count):

@@ -69,6 +69,38 @@ def test_function_sees_a_channel_error_in_either_channel(tmp_path, capsys):
         assert result["error_mv"] == pytest.approx(3.9 if worse == "b" else 4.5, abs=0.01)
 
 
+def test_function_strobes_find_their_own_channel(tmp_path, capsys):
+    edges, values = step_levels()
+    table = synthetic.build(held_signal(edges, values), edges, offset_b=1e-3)
+    synthetic.write(tmp_path / "function.txt", table)
+    assert main(["function", "--dir", str(tmp_path)]) == 0
+    result = figures(capsys)
+    assert result["strobe_misses"] == 0
+    assert result["ready_delay_ns"] == pytest.approx(50.0, abs=0.2)
+    assert result["error_b_mv"] == pytest.approx(1.0, abs=0.01)
+
+
+def test_function_counts_strobes_on_the_wrong_channel_or_edge(tmp_path, capsys):
+    edges, values = step_levels()
+    cases = (({"a": "b", "b": "a"}, synthetic.PERIOD / 2), (None, 10e-9))
+    for owner, delay in cases:
+        table = synthetic.build(held_signal(edges, values), edges, strobe_owner=owner, strobe_delay=delay)
+        synthetic.write(tmp_path / "function.txt", table)
+        main(["function", "--dir", str(tmp_path)])
+        assert figures(capsys)["strobe_misses"] == 16
+
+
+def test_function_counts_strobes_before_ready(tmp_path, capsys):
+    edges = synthetic.regular_edges(22)
+    values = {k: LEVELS[ORDER[k % 16]] for k in range(len(edges))}
+    table = synthetic.build(held_signal(edges, values), edges, ready_edge=4)
+    synthetic.write(tmp_path / "function.txt", table)
+    assert main(["function", "--dir", str(tmp_path)]) == 0
+    result = figures(capsys)
+    assert result["strobe_misses"] == 3
+    assert result["ready_delay_ns"] == pytest.approx(250.0, abs=0.2)
+
+
 def test_sfdr_of_an_ideal_sampler_with_gain_mismatch(tmp_path, capsys):
     edges = synthetic.regular_edges(136)
     signal = lambda t: 0.45 * math.sin(2 * math.pi * 4.84375e6 * (t - edges[0]) + 0.4)
@@ -230,3 +262,28 @@ def test_read_table_refuses_falling_time(tmp_path):
     path.write_text("time x\n0 1\n2 1\n1 1\n")
     with pytest.raises(ValueError):
         read_table(path, ["x"])
+
+
+def settled_after(errors, repeat=16, steady=1e-3):
+    from measure.held import Sample
+    values = list(errors) + [steady] * (repeat + 6 - len(errors))
+    samples = []
+    for k, error in enumerate(values[:repeat] + [steady] * 6):
+        samples.append(Sample("ab"[k % 2], k * 50e-9, k * 50e-9 + 45e-9, 0.1, 0.1 + error, 0.1 + error))
+    return samples
+
+
+def test_first_valid_sample_after_release():
+    from measure.held import first_valid
+    assert first_valid(settled_after([0.43, 1.2e-3]), 16, 0.5e-3)[0] == 1
+    assert first_valid(settled_after([0.43, 1.6e-3, 0.8e-3]), 16, 0.5e-3)[0] == 2
+    assert first_valid(settled_after([1.6e-3, 0.43]), 16, 0.5e-3)[0] == 2
+    assert first_valid(settled_after([]), 16, 0.5e-3)[0] == 0
+
+
+def test_first_valid_needs_valid_samples_to_follow():
+    from measure.held import first_valid
+    with pytest.raises(ValueError):
+        first_valid(settled_after([0.1] * 5)[:20], 16, 0.5e-3)
+    with pytest.raises(ValueError):
+        first_valid(settled_after([])[:18], 16, 0.5e-3)
