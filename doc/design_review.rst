@@ -95,10 +95,13 @@ runs that made them.
        directly and the divider through its synchroniser, the divider could start an odd number of
        edges late, and strobe_a would fire at the end of B's hold while outa slews.
      - high
-     - The control logic goes into sample_hold with ready and one strobe per channel, each strobe
-       derived from its own channel's hold signal, and the function bench checks each strobe's
-       channel and timing.
-     - not built yet; listed as pending
+     - rtl/control.sv makes each strobe from its own channel's hold signal, sampled on falling clk
+       edges, and holds both strobes low until ready. The function deck runs sample_hold with the
+       control gates.
+     - Own row ``strobe_check`` on the ``function`` bench at every corner (each of the 16 strobes
+       after ready must come from its own channel's hold and find that channel's held value); the
+       ``logic`` bench checks the same in Icarus, and the planted fault logic_strobe_channel (channel
+       B's hold flops fed from hold_a) is caught by it
    * - S2
      - A settling step between channels can start with the load already at its final value, since the
        channel output keeps that channel's previous sample. A slow OTA then passes the bench.
@@ -188,9 +191,12 @@ runs that made them.
      - The control gates triple the time of every whole-circuit run, and Yosys writes their SPICE in
        its own pin order without supplies.
      - high
-     - sample_hold_analog without the gates for every deck but function; gate-level SPICE in the
-       kit's pin order.
-     - not built yet; listed as pending with the control logic
+     - sample_hold_analog holds core, bias, reference and phase generator with the divider reset as
+       a port, and sample_hold adds the gates. Only the function deck runs the gates. synth/gates.py
+       writes every instance in the kit subcircuit's pin order with its supplies (33 cells, 536
+       transistors with ready at ten periods).
+     - ``function`` and ``function_typical`` rows with the gates; the stage times that ``.ci/run``
+       prints
    * - R12
      - No model run fits one CPU minute when it is fed by whole-circuit decks.
      - high
@@ -205,8 +211,12 @@ runs that made them.
    * - R14
      - The reset synchroniser moves every deck's timing by two periods.
      - high
-     - Every deck's stimulus is timed from the divider release.
-     - not built yet; listed as pending with the control logic
+     - Every deck without the gates releases the divider just after a falling clk edge, where the
+       synchroniser does, and times its stimulus from that release. ready rises ten periods after
+       the release, and the function deck runs 16 strobes past it.
+     - ``function`` row and ``strobe_check``; ``make release`` at ss_cold finds the held outputs
+       valid from the second sample after an early release and the third after a late one, against
+       the ninth, which the first strobe after ready reads
    * - R15
      - signoff renames the inner nets of an extracted cell only where the cell is instanced at the
        deck's top level, and ngspice silently makes a new node for a stale name, so the noise ties

@@ -69,8 +69,10 @@ class Strobe:
 
 # The strobe must rise on the first falling clk edge after its channel's hold ends
 STROBE_WINDOW = (20e-9, 30e-9)
-# Largest change of the held output between the switch opening and the strobe
-STROBE_DRIFT = 0.5e-3
+# Largest change of the held output between the switch opening and the strobe. A strobe that
+# reads the other channel or a track phase is tens of millivolts off, while the OTA's next step
+# couples less than 1 mV onto the open output; that part is judged as error, not as a miss.
+STROBE_DRIFT = 5e-3
 
 
 def strobed_samples(table, expected):

@@ -18,6 +18,7 @@ One fully differential folded-cascode OTA with an NMOS input pair serves both ch
                  +----------| channel B, phases exchanged              |-- outbp/outbn
                             +------------------------------------------+
  clk ----> phase_generator (divide-by-two, retimed advanced edges, non-overlap) --> phases, hold_a, hold_b
+ rst_n, clk, hold_a, hold_b --> control (synthesised) --> divider reset, ready, strobe_a, strobe_b
  iref ---> bias (wide-swing cascode) --> vbn vbnc vbp vbpc        reference (rppd) --> vocm vcmi
 ```
 
@@ -46,17 +47,20 @@ The datasheet (doc/datasheet.md) has every row at every corner, the mismatch, fu
 
 ## Use
 
-The project needs ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT`, KLayout's Python module in `$PYTHON_EXE`, Python 3 with `venv`, and `signoff`, the sign-off tool that judges every bench against the specification's limits. The last line of a `signoff run` gives the verdict, and only SIGNOFF PASS is signed off. Both commands below make their own Python environment in `build/venv` on a fresh machine.
+The project needs ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT`, KLayout's Python module in `$PYTHON_EXE`, Python 3 with `venv`, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, and `signoff`, the sign-off tool that judges every bench against the specification's limits. The last line of a `signoff run` gives the verdict, and only SIGNOFF PASS is signed off. Both commands below make their own Python environment in `build/venv` on a fresh machine.
 
 | Command | What it does |
 |---|---|
 | `make layout` | Draws the core into build/layout/core.gds with `$PYTHON_EXE` (a Python with the klayout module) |
+| `make control` | Synthesises rtl/control.sv with Yosys and writes its gate-level SPICE to build/control/control.sp |
+| `make flow` | Takes rtl/control.sv through the PDK's OpenROAD flow at its slow and fast corners |
 | `make spectrum CORNER=tt` | Runs the whole circuit with the extracted core on the sfdr bench at one corner, prints its SFDR, SNDR and power, and writes doc/plots/spectrum_CORNER.png |
 | `make test` | Runs the measurement code's tests, the block benches at every corner, and `signoff run` on every configuration in signoff/ |
 | `make crossed` | Runs each block's shortest bench at the crossed corners of benches/crossed.toml |
 | `make fullscale` | Runs the sfdr bench with a 1.0 Vpp input at ss_hot and ss_cold |
 | `make mismatch-corners` | Runs the mismatch bench with 20 samples at ss_hot, ss_cold and ff_cold |
 | `make sfdr-sample SAMPLE=N` | Runs the sfdr bench with mismatch samples 1 to N at tt |
+| `make release` | Runs the release bench at ss_cold and prints the first valid sample after an early and a late divider release |
 
 While designing, `make sim BENCH=function CORNER=tt` runs one bench at one corner.
 
@@ -64,9 +68,13 @@ While designing, `make sim BENCH=function CORNER=tt` runs one bench at one corne
 
 | Folder | Contents |
 |---|---|
-| design/ | One SPICE subcircuit per block: ota, cmfb, bias, reference, bootstrap_switch (with the boosted pair), channel, phase_generator, and the levels above them (core, sample_hold) |
+| design/ | One SPICE subcircuit per block: ota, cmfb, bias, reference, bootstrap_switch (with the boosted pair), channel, phase_generator, and the levels above them (core, sample_hold_analog, and sample_hold with the control gates) |
+| rtl/ | The control logic in SystemVerilog |
+| synth/ | The script that writes the control logic's gate-level SPICE in the PDK cells' pin order |
+| flow/ | The OpenROAD flow script, its configuration and constraints |
+| model/ | The real-number SystemVerilog model, its block decks and the script that runs them |
 | layout/ | The klayout.db script that draws the core |
-| benches/ | Plain ngspice decks, the bench-side models (sensor buffer, clock, reset, iref, sub-ADC load) and the block-bench script |
+| benches/ | Plain ngspice decks, the bench-side models (sensor buffer, clock, reset, iref, sub-ADC load), the block-bench script and the Icarus testbenches of the control logic |
 | measure/ | Python measurement code used by the benches: coherent FFT, held-sample pairing, settling, interleave spurs, noise totals |
 | tests/ | pytest tests of the measurement code, and tests/cases/faults/ with the planted faults' patches |
 | signoff/ | The configurations (sample_hold, and core for the drawn core), the locked limits and the pending list |

@@ -33,18 +33,32 @@ Every figure below names its run. The circuit and the benches are the same in al
 | vdd, vss | supply | 1.2 V nominal |
 | vinp, vinn | input | differential input |
 | clk | input | 20 MHz sample clock |
-| rst_n | input | asynchronous, active low; holds the divider so that channel A samples on the first rising clk edge after release |
+| rst_n | input | asynchronous, active low; synchronised to falling clk edges, it holds the divider so that channel A samples on the first rising clk edge after the synchronised release |
 | iref | input | 10 uA reference current; the pin sits at an NMOS diode voltage (about 0.25 V) |
 | outap, outan, outbp, outbn | output | held outputs of channel A and B, common mode near vdd/2, each side with 1.5 pF of the IP's own MIM |
 | hold_a, hold_b | output | high while that channel is held; its sub-ADC keeps the value present when hold falls |
+| ready | output | high from ten clk periods after the synchronised release; low while rst_n is low |
+| strobe_a, strobe_b | output | high for half a clk period, from the first falling clk edge after that channel's hold ends to the next rising edge; low until ready |
 
 ## Timing
 
-At a rising clk edge where channel A samples, phi1e falls about 0.2 ns after the edge and opens A's top-plate pair (the sampling instant). Channel B's output switch opens on the same edge while B's loop is still closed, and hold_b falls. The loop-opening phase phi1 falls 2.8 ns (ff_cold) to 4.8 ns (ss_cold) later, which gives the closed loop time to absorb the output switch's kick. phi2 rises after a non-overlap gap of 0.5 ns to 1.0 ns and closes A's loop. Each channel therefore holds for about 45 ns of each 100 ns. A channel output stays constant for the whole of its next track phase.
+At a rising clk edge where channel A samples, phi1e falls about 0.2 ns after the edge and opens A's top-plate pair (the sampling instant). Channel B's output switch opens on the same edge while B's loop is still closed, and hold_b falls. The loop-opening phase phi1 falls 2.8 ns (ff_cold) to 4.8 ns (ss_cold) later, which gives the closed loop time to absorb the output switch's kick. phi2 rises after a non-overlap gap of 0.5 ns to 1.0 ns and closes A's loop. Each channel therefore holds for about 45 ns of each 100 ns. A channel output stays constant for the whole of its next track phase, and its strobe rises half a period after its hold ends, in the middle of that constant stretch.
+
+| Event, from the rising clk edge where channel A samples | tt |
+|---|---|
+| hold_b falls, outb keeps B's sample | 0.30 ns |
+| hold_a rises | 4.64 ns |
+| strobe_b rises (first falling clk edge after hold_b fell) | 25.89 ns |
+| strobe_b falls, hold_a falls (next rising edge) | 50.30 ns |
+| strobe_a rises | 75.89 ns |
+
+These are the crossings at vdd/2 in the function bench at tt with 10 fF on each strobe and on ready (`signoff sim`, extracted core, control gates, commit de219be). The sub-ADC of channel A samples outa on the rising edge of strobe_a.
 
 ## Reset and start-up
 
-While rst_n is low the divider holds channel A in track and channel B in hold. Both output switches are closed, the CMFB banks swap on every clk edge, and small clamps hold the top plates at vcmi, so the output common mode is kept at its operating point under reset. rst_n can be released at any time after the supply has settled, with clk running. The outputs are valid 18 samples (900 ns) after release. The start-up bench releases reset at 195 ns and at 1.0 us after the start of a 100 ns supply ramp and reports the worse.
+rst_n is synchronised by two flops on falling clk edges. The divider is released 0.46 ns after the second falling clk edge after rst_n rises, and channel A samples on the next rising edge. While rst_n is low the divider holds channel A in track and channel B in hold. Both output switches are closed, the CMFB banks swap on every clk edge, and small clamps hold the top plates at vcmi, so the output common mode is kept at its operating point under reset. rst_n can be released at any time after the supply has settled, with clk running.
+
+ready rises ten clk periods (500 ns) after the divider release and falls as soon as rst_n falls. The first strobe after ready is strobe_a, and it reads the ninth sample after release. Samples before ready are not valid. The first sample after release can be hundreds of millivolts off: at ss_cold its error differs by 431 mV after an early release and by 465 mV after a late one from the error of the same input level 16 samples later. Channel A's input switches have no off phase under reset, so their boost capacitors are not recharged before the first sample; this was not traced further. At ss_cold, the corner with the slowest start-up, every sample from the second after an early release (45 ns after a 100 ns supply ramp) and from the third after a release at 995 ns is within 0.5 mV of that error (`make release`, extracted core, commit de219be). ready therefore leaves six samples of margin. The start-up bench releases the divider at 195 ns and at 995 ns after the start of the supply ramp and reports the worse common-mode error.
 
 ## Performance
 
@@ -171,7 +185,7 @@ The core measures 238,184 um2 (signoff's bounding-box area, signoff/core.toml in
 
 ## Limits of use
 
-- The first 18 samples (900 ns) after rst_n rises are not valid. Channel A's input switches have no off phase under reset, so their boost capacitors start empty.
+- Samples before ready are not valid; ready rises ten clk periods after the synchronised release, which is about 12 periods after rst_n rises.
 - Each held value carries a fraction of a percent of the other channel's previous value, the same for both channels, so it shapes the frequency response and makes no spur.
 - Bootstrapped devices sit in the p-substrate. Their gate-to-bulk and drain-to-bulk voltages exceed the model's 1.6 V flags at ff_cold, while the gate oxide sees only Vgs. Vgs, Vgd and Vds of every bootstrap device stay at or below 1.42 V at the locked corners (bootstrap_stress bench, worst at ff_cold, schematic) and reach 1.47 V at the crossed corner ss_cold_hv.
 - The boosted pairs lift their boost capacitors from vcmi, so the reference ladder runs at 400 uA to keep vcmi within a few millivolts.

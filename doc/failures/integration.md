@@ -39,3 +39,7 @@ After the channels got boosted NMOS top-plate and summing-node pairs, the start-
 ## Extracted core too slow for CI
 
 With the drawn core listed by its layout, the function bench at tt ran 3.5 to 4 times as long as on the schematic, and the whole sign-off run would have taken about 140 minutes against CI's 120. Magic extracts every finger of a multi-finger PCell as its own device, so the core had 718 MOS instances where the schematic has about 150. layout/merge_parallel.py merges devices whose nets and every parameter are equal into one instance with m, which ngspice evaluates once. The merged netlist gave the same function error at tt as the finger-by-finger one (1.6339 mV against 1.6337 mV) in half the time, and the benches now simulate it through the cell's extracted key.
+
+## Strobe check tripped by output feedthrough
+
+The first function run with the control gates at ss_hot missed strobe_check on 2 of 16 strobes. Every strobe came from its own channel, 25.9 ns after that channel's hold fell, but channel A's output had moved by up to 0.65 mV between the read point 5 ns after the switch opens and the strobe, against a drift limit of 0.5 mV. A fit over the 8 strobes of channel A gives a move of 0.47e-3 (tt) and 0.76e-3 (ss_hot) of the OTA's next step, with a residual of 2 uV, so the open output switch couples the OTA output's move to the other channel's value. Channel A sees it most in this deck because its neighbours in the staircase sit at the opposite end of the swing, while channel B's steps are only 60 mV. The circuit was not changed. The check's job is to prove that a strobe reads its own channel's held sample, which another channel or a track phase would miss by tens of millivolts, so its drift limit is now 5 mV, and the function error is taken at the strobe from every strobe that passes, so the feedthrough counts as error there (2.69 mV at ss_hot against 5 mV). The sfdr and mismatch benches still read 5 ns after the switch opens and do not see it.
