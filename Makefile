@@ -9,7 +9,7 @@ export PYTHON_EXE ?= /opt/eda/bin/python3
 comma := ,
 SHELL := /bin/bash
 
-.PHONY: FORCE control all setup layout extracted layout-plot settling-plot test pytest blocks signoff spectrum sim crossed fullscale mismatch-corners sfdr-sample release flow clean
+.PHONY: FORCE control all setup layout extracted layout-plot settling-plot test pytest blocks signoff spectrum sim crossed fullscale mismatch-corners sfdr-sample release flow agreement-plot clean
 
 all: test
 
@@ -119,6 +119,11 @@ fullscale: setup extracted control
 # Image spur, offset difference and skew with 20 samples at the other locked corners
 mismatch-corners: setup extracted control
 	$(call run,$(EXTRA) mismatch --corner ss_hot$(comma)ss_cold$(comma)ff_cold --samples 20,mismatch_corners)
+
+# Model against the extracted core at tt, and both spectra (about 33 CPU minutes)
+agreement-plot: setup extracted
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(CONFIG) agreement --corner tt --out build/runs/agreement
+	PYTHONPATH=$(CURDIR) $(PYTHON) doc/plots/agreement.py build/runs/agreement/spec/agreement/tt doc/plots/agreement_tt.png
 
 # Control logic through the kit's OpenROAD flow at its slow and fast corners, work in build/flow/orfs
 flow:

@@ -13,32 +13,31 @@ module sample_hold_model (
 );
 
   // PARAMETERS
-  // Defaults are round figures of the schematic at tt. The model bench loads the
-  // figures of its block runs with +parameters=FILE, one "name value" pair a line.
-  real switch_r0    = 150.0;     // input switch on-resistance at the common mode, ohm
-  real switch_r2    = 200.0;     // its curvature over the swing of one side, ohm/V^2
+  // Defaults are round figures of the block runs at tt on the extracted core. The model bench
+  // loads the figures of its block runs with +parameters=FILE, one "name value" pair a line.
+  real switch_r0    = 27.0;      // input switch on-resistance at the common mode, ohm
+  real switch_r2    = 0.8;       // its curvature over the swing of one side, ohm/V^2
   real source_r     = 200.0;     // source resistance of one side, ohm
-  real top_r        = 120.0;     // top-plate switch on-resistance, ohm
+  real top_r        = 85.0;      // top-plate switch on-resistance, ohm
   real sample_cap   = 3.0e-12;   // sampling capacitor of one side, F
   real loop_gain1   = 0.998;     // hold loop transfer, linear term
   real loop_gain2   = 0.0;       // hold loop transfer, V^-1
-  real loop_gain3   = -0.01;     // hold loop transfer, V^-2
-  real settle_tau   = 3.0e-9;    // hold settling time constant, s
-  real slew_rate    = 2.0e8;     // differential output slew rate, V/s
-  real hold_time    = 45.0e-9;   // hold begins to output switch opens, s
+  real loop_gain3   = -0.0005;   // hold loop transfer, V^-2
+  real settle_tau   = 0.5e-9;    // hold settling time constant, s
+  real slew_rate    = 2.5e8;     // differential output slew rate, V/s
+  real hold_time    = 45.7e-9;   // hold begins to output switch opens, s
   real gain_a       = 0.0;       // channel gain errors, relative
   real gain_b       = 0.0;
-  real offset_a     = 0.0;       // channel offsets, V
-  real offset_b     = 0.0;
-  real skew_a       = 0.0;       // sampling instant after the clk edge, s
-  real skew_b       = 0.0;
-  real noise_rms    = 130.0e-6;  // sampling plus hold noise, differential rms, V
-  real memory       = 0.0;       // share of the previous held output kept by the next sample
+  real offset_a     = -143.0e-6; // channel offsets, V
+  real offset_b     = -48.0e-6;
+  real skew_a       = 86.0e-12;  // sampling instant after the clk edge, s
+  real skew_b       = 83.0e-12;
+  real noise_rms    = 120.0e-6;  // sampling plus hold noise, differential rms, V
   integer seed      = 1;
   integer noise_on  = 1;
 
-  // Delays of the phase generator, ps
-  localparam real HOLD_RISE_PS = 1400.0;
+  // Delays of the phase generator after the rising clk edge at tt (function bench), ps
+  localparam real HOLD_RISE_PS = 4640.0;
   localparam real HOLD_FALL_PS = 300.0;
 
   string parameter_file;
@@ -58,7 +57,6 @@ module sample_hold_model (
         else if (name == "switch_r2") switch_r2 = value;
         else if (name == "source_r") source_r = value;
         else if (name == "top_r") top_r = value;
-        else if (name == "memory") memory = value;
         else if (name == "sample_cap") sample_cap = value;
         else if (name == "loop_gain1") loop_gain1 = value;
         else if (name == "loop_gain2") loop_gain2 = value;
@@ -139,16 +137,14 @@ module sample_hold_model (
     end else if (a_next) begin
       if (hold_b) outb <= #(HOLD_FALL_PS) held_b;
       hold_b <= #(HOLD_FALL_PS) 1'b0;
-      held_a = settled(transfer(sampled(vin, vin_slope, skew_a), gain_a, offset_a) + memory * output_level,
-                       output_level) + noise();
+      held_a = settled(transfer(sampled(vin, vin_slope, skew_a), gain_a, offset_a), output_level) + noise();
       output_level = held_a;
       hold_a <= #(HOLD_RISE_PS) 1'b1;
       a_next <= 1'b0;
     end else begin
       if (hold_a) outa <= #(HOLD_FALL_PS) held_a;
       hold_a <= #(HOLD_FALL_PS) 1'b0;
-      held_b = settled(transfer(sampled(vin, vin_slope, skew_b), gain_b, offset_b) + memory * output_level,
-                       output_level) + noise();
+      held_b = settled(transfer(sampled(vin, vin_slope, skew_b), gain_b, offset_b), output_level) + noise();
       output_level = held_b;
       hold_b <= #(HOLD_RISE_PS) 1'b1;
       a_next <= 1'b1;
