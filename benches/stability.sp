@@ -18,8 +18,31 @@ xloadb outbp outbn 0 adc_load
 
 * LOOP BREAKS
 * sumn drives the OTA's non-inverting input and sump its inverting one, as in sample_hold
-vinjp ota_inp sumn dc 0 ac 0
-vinjn ota_inn sump dc 0 ac 0
+* The pulse is a differential step for the overshoot check. It rises 29 ns into one of B's holds,
+* 5 ns after the falling clk edge, and falls at the same point of B's next hold, so the loop is
+* back at its own state well before the ties read it at 1045 ns.
+.param loop_step = 4m
+.csparam loop_step = {loop_step}
+vinjp ota_inp sumn dc 0 ac 0 pulse(0 {loop_step/2} 850n 50p 50p 100n 1u)
+vinjn ota_inn sump dc 0 ac 0 pulse(0 {-loop_step/2} 850n 50p 50p 100n 1u)
+
+* TIME STEP OVER THE OVERSHOOT
+* The corners of this unconnected source put a breakpoint every 0.1 ns for 8 ns after the step,
+* which holds the time step near 25 ps there. With the deck's 0.2 ns alone the integration error
+* read as 0.16% of overshoot at ff_cold, where breakpoints every 0.1 ns and 0.05 ns both gave none.
+vbreaks breaks 0 pwl(0 0
++ 850.00n 0 850.10n 0 850.20n 0 850.30n 0 850.40n 0 850.50n 0 850.60n 0 850.70n 0
++ 850.80n 0 850.90n 0 851.00n 0 851.10n 0 851.20n 0 851.30n 0 851.40n 0 851.50n 0
++ 851.60n 0 851.70n 0 851.80n 0 851.90n 0 852.00n 0 852.10n 0 852.20n 0 852.30n 0
++ 852.40n 0 852.50n 0 852.60n 0 852.70n 0 852.80n 0 852.90n 0 853.00n 0 853.10n 0
++ 853.20n 0 853.30n 0 853.40n 0 853.50n 0 853.60n 0 853.70n 0 853.80n 0 853.90n 0
++ 854.00n 0 854.10n 0 854.20n 0 854.30n 0 854.40n 0 854.50n 0 854.60n 0 854.70n 0
++ 854.80n 0 854.90n 0 855.00n 0 855.10n 0 855.20n 0 855.30n 0 855.40n 0 855.50n 0
++ 855.60n 0 855.70n 0 855.80n 0 855.90n 0 856.00n 0 856.10n 0 856.20n 0 856.30n 0
++ 856.40n 0 856.50n 0 856.60n 0 856.70n 0 856.80n 0 856.90n 0 857.00n 0 857.10n 0
++ 857.20n 0 857.30n 0 857.40n 0 857.50n 0 857.60n 0 857.70n 0 857.80n 0 857.90n 0
++ 858.00n 0)
+
 iinjp 0 ota_inp dc 0 ac 0
 iinjn 0 ota_inn dc 0 ac 0
 vinjcm ota_cmfb vcmfb dc 0 ac 0
@@ -109,6 +132,52 @@ foreach level 0 0.45
   let held8 = v(outan)[last]
   let held_output = v(outbp)[last] - v(outbn)[last]
   echo "channel B holds $&held_output V at input level $level"
+
+  * STEP RESPONSE OF THE HELD LOOP
+  * The OTA output is read rather than outb. The feedback is taken at the OTA output, while outb
+  * follows it through the output switch into 2 pF, a pole near the crossover that lies outside
+  * the loop and would hide part of the overshoot.
+  let step_output = v(xcore.otap) - v(xcore.otan)
+  let step_start = 1000
+  let step_final = 1000
+  let step_max = 1000
+  let step_min = 1000
+  meas tran step_start avg step_output from=848n to=850n
+  meas tran step_final avg step_output from=866n to=868n
+  meas tran step_max max step_output from=850n to=868n
+  meas tran step_min min step_output from=850n to=868n
+  if step_start > 10 or step_final > 10 or step_max > 10 or step_min > 10
+    echo "step response not measured"
+    set failed = 1
+  end
+  let step_rise = step_final - step_start
+  let peak = step_max
+  if step_rise < 0
+    let peak = step_min
+  end
+  if abs(step_rise) < 0.5 * loop_step
+    echo "no step seen at the OTA output"
+    set failed = 1
+    let step_rise = 1
+  end
+
+  * SECOND-ORDER EQUIVALENT
+  * Damping from the overshoot, then the phase margin of a two-pole loop with that damping. Without
+  * a peak the overshoot read is the drift of the held output over the last 2 ns (below 0.01%), and
+  * the margin comes out just under the 76.3 deg of critical damping.
+  let overshoot = (peak - step_final) / step_rise
+  if overshoot <= 0
+    echo "step overshoot not measured"
+    set failed = 1
+    let overshoot = 1
+  end
+  let logarithm = ln(overshoot)
+  let zeta = -logarithm / sqrt(pi * pi + logarithm * logarithm)
+  let zeta4 = zeta * zeta * zeta * zeta
+  let step_margin = 180 / pi * atan(2 * zeta / sqrt(sqrt(1 + 4 * zeta4) - 2 * zeta * zeta))
+  let value = 100 * overshoot
+  set overshoot_case = $&value
+  set pm_step = $&step_margin
 
   * OPERATING POINT AT THE SAME INSTANT
   let tiep = 2 * held_topp - held_bottomp
@@ -270,7 +339,12 @@ foreach level 0 0.45
   alter @iinjcm[acmag] = 0
 
   * RESULTS OF THIS CASE
+  let value = $pm_step - $pm
+  set pm_difference = $&value
   if $case = 0
+    set overshoot_mid = $overshoot_case
+    set pm_step_mid = $pm_step
+    set pm_difference_mid = $pm_difference
     set pm_mid = $pm
     set cmm_mid = $cmm
     set mismatch_mid = $mismatch_mv
@@ -279,6 +353,9 @@ foreach level 0 0.45
     echo "cm_lowf_mid_db = $cm_lowf"
     echo "cm_crossover_mid_mhz = $cm_mhz"
   else
+    set overshoot_peak = $overshoot_case
+    set pm_step_peak = $pm_step
+    set pm_difference_peak = $pm_difference
     set pm_peak = $pm
     set cmm_peak = $cmm
     set mismatch_peak = $mismatch_mv
@@ -316,6 +393,23 @@ if op_mismatch_mv < 5
   let b = $cmm_peak
   let cmfb_margin_deg = 0.5 * (a + b - abs(a - b))
   print phase_margin_deg cmfb_margin_deg
+
+  * STEP AGAINST .AC
+  echo "overshoot_mid_pct = $overshoot_mid"
+  echo "overshoot_peak_pct = $overshoot_peak"
+  echo "pm_step_mid_deg = $pm_step_mid"
+  echo "pm_step_peak_deg = $pm_step_peak"
+  let a = $overshoot_mid
+  let b = $overshoot_peak
+  let overshoot_pct = 0.5 * (a + b + abs(a - b))
+  let a = $pm_step_mid
+  let b = $pm_step_peak
+  let pm_step_deg = 0.5 * (a + b - abs(a - b))
+  let pm_step_difference_deg = $pm_difference_mid
+  if abs($pm_difference_peak) > abs($pm_difference_mid)
+    let pm_step_difference_deg = $pm_difference_peak
+  end
+  print overshoot_pct pm_step_deg pm_step_difference_deg
 else
   echo "operating point differs from the transient by more than 5 mV"
 end

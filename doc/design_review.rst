@@ -70,13 +70,17 @@ runs that made them.
      - ``bootstrap_stress`` bench, read at ff_cold
    * - R8
      - Summing nodes, the CMFB node, boosted gates and held outputs reach DC only through capacitors,
-       so .ac and .noise operate on a dead circuit.
+       so .ac and .noise operate on a dead circuit. A margin read from ties and a linearised
+       operating point needs a check that does not rest on them.
      - medium
      - Phase state from the DC levels of clk and rst_n. Each capacitor-only node is tied by a
        bench-only noiseless path to its voltage at the same instant of a transient in the same deck,
        and .noise runs from 1 kHz to 100 GHz. The planned 1 Tohm ties were swamped by gate and
        junction leakage, so the hold loops use 10 Mohm resistor pairs and the boosted gates 1 Mohm.
-     - ``stability`` and ``noise`` benches print ``op_mismatch_mv`` and fail above 5 mV
+       The stability transient also steps the held loop by 4 mV at the loop break and reads the
+       overshoot of the OTA output, with the time step held near 25 ps over the response.
+     - ``stability`` and ``noise`` benches print ``op_mismatch_mv`` and fail above 5 mV; ``stability``
+       prints ``overshoot_pct``, ``pm_step_deg`` and ``pm_step_difference_deg`` at every corner
    * - R9
      - CI takes about twice the old estimate.
      - medium

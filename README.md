@@ -82,7 +82,7 @@ While designing, `make sim BENCH=function CORNER=tt` runs one bench at one corne
 
 ## Open items
 
-`signoff/pending` lists every row and part that is not met or not built, with its reason and best figure, and CI prints it. It holds the real-number model, the control logic and its flow, their planted faults, and the plan budgets that the circuit still misses (OTA gain and slew, output pedestal, channel offset difference against its 80 uV budget, the R8 cross-check).
+`signoff/pending` lists every row and part that is not met or not built, with its reason and best figure, and CI prints it. Every row of the specification is now built; what the list holds are the plan budgets that the circuit still misses (OTA gain, headroom at one crossed corner and slew, output pedestal, channel offset difference against its 80 uV budget, bootstrap device voltage and in-loop switch resistance at crossed corners).
 
 ## CI
 
