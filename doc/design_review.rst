@@ -85,7 +85,9 @@ runs that made them.
      - CI takes about twice the old estimate.
      - medium
      - Short benches, model runs within one CPU minute, faults aimed at short benches.
-     - ``.ci/run`` prints the time of each stage; the README records them
+     - ``.ci/run`` prints the time of each stage; the README records them. The CI run of commit
+       0f49ae3 took 107 minutes against the plan's 50 to 60 (model runs 59 to 88 CPU seconds), inside
+       the 120-minute limit
    * - R10
      - Output switches opened on the same edge as the feedback switches pick up flip-around charge,
        and a p/n difference leaves a channel offset difference of 0.5 mV to 0.7 mV (fs/2 spur near
@@ -204,14 +206,19 @@ runs that made them.
    * - R12
      - No model run fits one CPU minute when it is fed by whole-circuit decks.
      - high
-     - Block runs of the hold loop alone from a tied operating point, and a 150 ns transient for skew,
-       gain and offset difference.
-     - not built yet; listed as pending with the model
+     - Block runs of the hold loop alone from a tied operating point, the input switch, and a 246 ns
+       transient of phase generator and both channels for skew and offsets. The channel deck ties the
+       divider latch through 100 ohm, because with 10 kohm 3 of 20 mismatch samples at tt started with
+       channel B.
+     - ``model`` bench, 59 to 88 CPU seconds a run in the CI run of commit 0f49ae3; the planted fault
+       circuit_model (NMOS cascode-gate diode ten times too narrow) is caught by the own row
+       ``model_loop_hd3`` at tt
    * - R13
      - The model's noise makes the agreement row fail at tt, since ngspice transients are noiseless.
      - high
-     - The agreement run switches the model's noise off and says so.
-     - not built yet; listed as pending with the model
+     - The agreement run switches the model's noise off and prints that it is off; model_sndr keeps
+       it on.
+     - ``model_agreement`` row: 0.23 dB at tt in the CI run of commit 0f49ae3
    * - R14
      - The reset synchroniser moves every deck's timing by two periods.
      - high

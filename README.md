@@ -24,26 +24,31 @@ One fully differential folded-cascode OTA with an NMOS input pair serves both ch
 
 ## Results
 
-The core (OTA, CMFB and both channels) is drawn by layout/core.py, passes DRC and LVS, and returns to every whole-circuit bench as its extracted netlist. Bias, reference and phase generator are still schematics with estimated wire loads. Every figure below is on the extracted core, from the CI run of commit 14bfe84 on a clean clone (2026-12-20), which gave the same figures as the earlier `signoff sim` runs that the datasheet names. With the model and the control logic not built, the best verdict signoff/sample_hold.toml can give is SIGNOFF OPEN; signoff/core.toml ended SIGNOFF PASS.
+The core (OTA, CMFB and both channels) is drawn by layout/core.py, passes DRC and LVS, and returns to every whole-circuit bench as its extracted netlist. Bias, reference, phase generator and the control gates are schematics with estimated wire loads. Every figure below is from the CI run of commit 0f49ae3 on a clean clone with an empty HOME (2026-12-20), in which signoff/sample_hold.toml and signoff/core.toml both ended SIGNOFF PASS.
 
-| Row | Limit | tt | Worst corner | Bench |
-|---|---|---|---|---|
-| SFDR, 0.9 Vpp at 4.84375 MHz | at least 64 dB | 76.71 dB | 66.93 dB at ss_hot | sfdr |
-| Hold settling error at 40 ns | at most 0.05% | 0.01288 % | 0.01489 % at ss_hot | settling |
-| Output noise, sampling plus hold (.noise estimate) | at most 200 uV | judged at ss_hot only | 131.8 uV at ss_hot | noise |
-| OTA phase margin in hold | at least 60 deg | 76.17 deg | 69.85 deg at ff_cold | stability |
-| CMFB loop margin | at least 55 deg | 99.93 deg | 91.46 deg at ss_cold | stability |
-| Output common mode at 1.5 us | at most 10 mV | 0.3789 mV | 2.97 mV at ss_cold | startup |
-| Power at 20 MS/s | at most 3.6 mW | 1.986 mW | 2.347 mW at ff_cold | sfdr |
-| Held output against sampled input | at most 5 mV | 1.634 mV | 2.362 mV at ss_hot | function |
-| Interleave image spur, worst of 20 mismatch samples | at most -60 dBc | -72.35 dBc | judged at tt only | mismatch |
-| fs/2 spur from the offset difference, worst of 20 samples (own row) | at most -64 dBc | -66.94 dBc | judged at tt only | mismatch |
+| Row | Limit | tt | Worst corner | Netlist | Bench |
+|---|---|---|---|---|---|
+| SFDR, 0.9 Vpp at 4.84375 MHz | at least 64 dB | 76.72 dB | 66.94 dB at ss_hot | extracted | sfdr |
+| Hold settling error at 40 ns | at most 0.05% | 0.01288 % | 0.01489 % at ss_hot | extracted | settling |
+| Output noise, sampling plus hold (.noise estimate) | at most 200 uV | judged at ss_hot only | 131.8 uV at ss_hot | extracted | noise |
+| OTA phase margin in hold | at least 60 deg | 76.17 deg | 69.85 deg at ff_cold | extracted | stability |
+| CMFB loop margin | at least 55 deg | 99.93 deg | 91.46 deg at ss_cold | extracted | stability |
+| Output common mode at 1.5 us | at most 10 mV | 0.379 mV | 2.967 mV at ss_cold | extracted | startup |
+| Power at 20 MS/s | at most 3.6 mW | 1.986 mW | judged at tt only | extracted | sfdr |
+| Strobed output against sampled input, with the control gates | at most 5 mV | 1.683 mV | 2.687 mV at ss_hot | extracted | function |
+| Strobes missing their own channel's held sample (own row) | 0 | 0 | 0 at every corner | extracted | function |
+| Interleave image spur, worst of 20 mismatch samples | at most -60 dBc | -72.35 dBc | judged at tt only | extracted | mismatch |
+| fs/2 spur from the offset difference, worst of 20 samples (own row) | at most -64 dBc | -66.90 dBc | judged at tt only | extracted | mismatch |
+| SNDR, 4096 samples, worst of 20 mismatch samples | at least 56 dB | 64.87 dB | 61.29 dB at ss_hot | model | model |
+| Model SFDR against transistor SFDR, same input | at most 3 dB | 0.23 dB | judged at tt only | model and extracted | agreement |
+| Control logic testbench failures, unknown outputs after reset | 0 | 0, 0 | not a corner | RTL | logic |
+| Routing violations, worst setup and hold slack (slow and fast, 5% derate) | 0, at least 0 ns | 0, 3.466 ns, 0.269 ns | not a corner | routed | flow |
 
-The SFDR at every corner is set by a spur at fs/2 from an offset difference between the drawn channels (about 90 uV at tt, 285 uV at ss_hot); the datasheet gives the cause found so far.
+The SFDR at every corner is set by a spur at fs/2 from an offset difference between the drawn channels (about 95 uV at tt, 285 uV at ss_hot), which the model reproduces; the datasheet gives the cause found so far. The core measures 238,184 um2.
 
-The datasheet (doc/datasheet.md) has every row at every corner, the mismatch, full-scale and crossed-corner runs, the layout and the limits of use.
+The datasheet (doc/datasheet.md) has every row at every corner, the timing of hold, strobe and ready, the model and control logic, the mismatch, full-scale and crossed-corner runs, the layout and the limits of use.
 
-![Output spectrum at tt, extracted core, signoff sim of commit 1975554](doc/plots/spectrum_tt.png)
+![Output spectrum at tt, extracted core, CI run of commit 0f49ae3](doc/plots/spectrum_tt.png)
 
 ## Use
 
@@ -86,4 +91,4 @@ While designing, `make sim BENCH=function CORNER=tt` runs one bench at one corne
 
 ## CI
 
-`.ci/run` checks the tools, makes the Python environment and runs `make test`, printing the time of each stage and the total. On 8 cores, in a fresh clone of commit 14bfe84 with an empty HOME, it took 4104 s (68 minutes): 32 s for the Python environment, 9 s for pytest, 116 s for the block benches, 259 s for signoff/core.toml and 3677 s for signoff/sample_hold.toml. The CI run that landed commit c9c5d69 took 3795 s. The plan estimates 50 to 60 minutes for the finished project, and the model and the control logic are still to come. On the extracted core a whole-circuit run takes about twice as long as on the schematic (an sfdr run about 30 minutes on a loaded machine), so the whole-circuit benches carry time-outs of 60 to 120 minutes.
+`.ci/run` checks the tools, makes the Python environment and runs `make test`, printing the time of each stage and the total. On 8 cores, in a fresh clone of commit 0f49ae3 with an empty HOME, it took 6398 s (107 minutes): 31 s for the Python environment, 16 s for pytest, 121 s for the block benches, 340 s for signoff/core.toml and 5878 s for signoff/sample_hold.toml. The plan estimated 50 to 60 minutes for the finished project, and the aim is 30 minutes, so CI is about twice the estimate and 13 minutes inside the 120-minute limit. The extracted core roughly doubles every whole-circuit run. In this run the sfdr run at ss_hot took 29 minutes and the agreement run 34 minutes on the loaded machine, and the agreement run started only after 60 minutes, which sets the length of the stage. The 81 model runs took 59 to 88 CPU seconds each. The whole-circuit benches carry time-outs of 60 to 120 minutes.

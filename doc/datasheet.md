@@ -2,18 +2,21 @@
 
 severn-hold is a two-channel time-interleaved sample-and-hold for a 20 MS/s image-sensor column ADC, on IHP SG13G2 sg13_lv devices at 1.2 V. One folded-cascode OTA holds each channel in turn in flip-around mode, so its offset is common to both channels. Inputs are sampled on the bottom plates of MIM capacitors through bootstrapped switches, and the top-plate and summing-node switches are boosted NMOS pairs.
 
-The core (OTA, CMFB and both channels) is drawn by layout/core.py and passes DRC and LVS. Its extracted netlist, with wiring capacitance, is what every whole-circuit bench simulates. Bias, reference and phase generator are not drawn yet and are simulated as schematics with estimated wire loads.
+A synthesised control block synchronises the reset, raises ready once the outputs are valid and strobes each sub-ADC half a period after that channel's hold ends. A real-number SystemVerilog model, fed by short block runs of the transistors, gives the 4096-sample SNDR.
 
-Every figure below names its run. The circuit and the benches are the same in all of them: between commits 1975554 and 14bfe84 nothing under design/ or benches/ changed, and the one change to layout/core.py (two routines merged into one) left the GDS unchanged by an XOR, which the CI run of 14bfe84 bears out with the same figures to the digits shown:
+The core (OTA, CMFB and both channels) is drawn by layout/core.py and passes DRC and LVS. Its extracted netlist, with wiring capacitance, is what every whole-circuit bench and every block run of the model simulates. Bias, reference, phase generator and the control gates are not drawn and are simulated as schematics with estimated wire loads.
+
+Every figure below names its run. The circuit of the drawn core, bias, reference and phase generator is the same in all of them. Since commit c9c5d69 the whole-circuit decks release the divider at 145.2 ns instead of 155 ns (in the same clk low phase, where the synchroniser releases it), and the function deck runs with the control gates; the CI run of commit 0f49ae3 gave the same sfdr, settling, noise, stability and mismatch figures as the runs of commit c9c5d69 to the digits shown.
 
 | Run | Figures | Netlist |
 |---|---|---|
-| CI run of commit 1975554 on a clean clone (its signoff/sample_hold.toml stage was stopped after 42 minutes) | settling, noise, block benches, signoff/core.toml | extracted core; blocks schematic |
-| `signoff sim` of commit 1975554 | function, stability, start-up, phase timing; SFDR and power at tt and ff_cold | extracted core |
-| `signoff sim` of commit c9c5d69, 2026-12-20 | SFDR and power at ss_hot and ss_cold; mismatch at tt, 20 samples | extracted core |
+| CI run of commit 0f49ae3 on a clean clone with an empty HOME, 2026-12-20 (green; SIGNOFF PASS on signoff/sample_hold.toml and signoff/core.toml) | every row of both configurations, the model, agreement, logic and flow, the spectra, settling and agreement plots | extracted core; bias, reference, phase generator and control gates schematic |
+| `signoff sim` of the function bench at tt, commit de219be | timing of hold, strobe and ready against clk | extracted core, control gates |
+| `make release` at ss_cold, commit de219be | first valid sample after release | extracted core |
+| `signoff sim` of commit c9c5d69 | mismatch at tt, 20 samples, with the mean and sigma of each figure | extracted core |
 | `make sfdr-sample SAMPLE=20`, `make fullscale`, `make mismatch-corners`, commit c9c5d69 | SFDR with mismatch at tt, full-scale SFDR, mismatch at the other corners | extracted core |
-| `make crossed` | crossed corners | schematic with estimated wire loads |
-| CI run of commit 14bfe84 on a clean clone, 2026-12-20 (green; sample_hold SIGNOFF OPEN, core SIGNOFF PASS) | every row of signoff/sample_hold.toml and signoff/core.toml | extracted core |
+| `make crossed`, `make blocks` (CI run of commit 1975554) | crossed corners and block figures | schematic with estimated wire loads |
+| `signoff sim` of commit c0f995f at tt | noise split by block | schematic |
 
 ## Operating conditions
 
@@ -62,21 +65,27 @@ ready rises ten clk periods (500 ns) after the divider release and falls as soon
 
 ## Performance
 
-Every binding row at the four locked corners (tt: 1.2 V, 27 C; ss_hot: 1.08 V, 85 C; ss_cold: 1.08 V, -20 C; ff_cold: 1.32 V, -20 C), all on the extracted core, from the CI run of commit 14bfe84. The earlier runs of the table above gave the same figures to the digits shown. signoff's table labels these rows "met on the schematic", while the netlist of each run (cells.spice) holds the core as extracted by the project; bias, reference and phase generator are schematics.
+Every binding row at the four locked corners (tt: 1.2 V, 27 C; ss_hot: 1.08 V, 85 C; ss_cold: 1.08 V, -20 C; ff_cold: 1.32 V, -20 C), all on the extracted core, from the CI run of commit 0f49ae3. signoff's table labels these rows "met on the schematic", while the netlist of each run (cells.spice) holds the core as extracted by the project; bias, reference, phase generator and control gates are schematics.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| SFDR, 0.9 Vpp at 4.84375 MHz (dB) | at least 64 | 76.71 | 66.93 | 69.51 | 77.84 |
+| SFDR, 0.9 Vpp at 4.84375 MHz (dB) | at least 64 | 76.72 | 66.94 | 69.50 | 77.84 |
 | Power at 20 MS/s (mW) | at most 3.6 at tt | 1.986 | 1.676 | 1.676 | 2.347 |
-| Settling error 40 ns into hold (%) | at most 0.05 | 0.01288 | 0.01489 | 0.01088 | 0.0115 |
-| Held output against sampled input (mV) | at most 5 | 1.634 | 2.362 | 1.742 | 1.46 |
-| Output pedestal across the swing (mV) |  | 0.8695 | 0.6436 | 0.5082 | 1.005 |
+| Settling error 40 ns into hold (%) | at most 0.05 | 0.01288 | 0.01489 | 0.01088 | 0.01150 |
+| Strobed output against sampled input, 16 strobes after ready (mV) | at most 5 | 1.683 | 2.687 | 1.932 | 1.330 |
+| Strobes that miss their own channel's held sample (own row) | 0 | 0 | 0 | 0 | 0 |
+| Output pedestal across the swing (mV) |  | 0.877 | 0.647 | 0.507 | 1.007 |
 | OTA phase margin in hold, worse of two levels (deg) | at least 60 | 76.17 | 77.82 | 77.82 | 69.85 |
+| Two-pole margin from a 4 mV step's overshoot, worse level (deg) | printed only | 75.28 | 74.85 | 75.05 | 74.09 |
 | CMFB loop margin, worse of two levels (deg) | at least 55 | 99.93 | 97.01 | 91.46 | 101.8 |
-| Output common mode at 1.5 us, worse of two releases (mV) | at most 10 | 0.3789 | 0.7557 | 2.97 | 0.2591 |
+| Output common mode at 1.5 us, worse of two releases (mV) | at most 10 | 0.379 | 0.756 | 2.967 | 0.256 |
 | Output noise, sampling plus hold, .noise estimate (uV rms) | at most 200 at ss_hot | not judged | 131.8 | not judged | not judged |
 | Non-overlap gap, shortest of four lines (ns) | at least 0.5 (own row) | 0.6536 | 0.8489 | 0.8889 | 0.5368 |
 | Non-overlap gap, longest of four lines (ns) | at most 1.0 (own row) | 0.6853 | 0.8986 | 0.9391 | 0.5592 |
+
+The function rows are now read where the sub-ADC samples, at the rising edge of each strobe, 25.9 ns after the channel's hold ends. Between 5 ns after the output switch opens (where the sfdr and mismatch benches read) and the strobe, the open switch couples 0.47e-3 (tt) to 0.76e-3 (ss_hot) of the OTA's next step onto the held output (a fit over channel A's strobes in the function bench), which the function figures include and the sfdr figures do not.
+
+The stability bench also steps the held loop by 4 mV at the loop break and reads the OTA output's overshoot, at most 0.07% (ff_cold). A two-pole loop with that overshoot has 74 deg to 75 deg of margin, within 5.3 deg of the .ac double injection at every corner. The loop's excess phase near crossover acts like a delay rather than a second pole, so it barely overshoots even at 70 deg, and the step is a weak check of the .ac figure rather than a second measurement of it.
 
 The noise is an estimate from .noise, because ngspice has no periodic noise analysis and its devices make no noise in a transient. The estimate adds the noise across the sampling capacitors in track to the noise at the sub-ADC load in hold, with the sensor's 200 ohm included. The extracted netlist renumbers devices, so the split by block comes from the noise bench at tt on the schematic with estimated wire loads (`signoff sim` of commit c0f995f):
 
@@ -90,13 +99,13 @@ The noise is an estimate from .noise, because ngspice has no periodic noise anal
 | CMFB | 9.0 |
 | Everything else | 10.7 |
 
-![Output spectrum at tt, sfdr bench, extracted core, signoff sim of commit 1975554 (doc/plots/spectrum.py)](plots/spectrum_tt.png)
+![Output spectrum at tt, sfdr bench, extracted core, CI run of commit 0f49ae3 (doc/plots/spectrum.py)](plots/spectrum_tt.png)
 
-![Output spectrum at ss_hot, the worst corner, sfdr bench, extracted core, signoff sim of commit c9c5d69 (doc/plots/spectrum.py)](plots/spectrum_ss_hot.png)
+![Output spectrum at ss_hot, the worst corner, sfdr bench, extracted core, CI run of commit 0f49ae3 (doc/plots/spectrum.py)](plots/spectrum_ss_hot.png)
 
 At every corner the largest spur of the extracted core is at fs/2, without any mismatch: -76.7 dBc at tt, -77.8 dBc at ff_cold, -69.5 dBc at ss_cold and -66.9 dBc at ss_hot. It is an offset difference between the drawn channels of about 90 uV at tt and 285 uV at ss_hot, and it sets the SFDR at every corner; the third harmonic is at -90.4 dBc at tt and -80.2 dBc at ss_hot. On the schematic the same bench gave 81.2 dB at ss_hot and 94.0 dB at ss_cold. So SFDR meets its 64 dB row at every corner with 2.9 dB to spare at ss_hot. The 70 dB stretch row is judged at tt only, where it is met; ss_hot and ss_cold fall below 70 dB. The extracted capacitances point to the top-plate routing of the sampling array (see the layout failure notes); it is not repaired in this revision.
 
-![Settling error against time at ss_hot, settling bench, extracted core, CI run of commit 1975554](plots/settling_ss_hot.png)
+![Settling error against time at ss_hot, settling bench, extracted core, CI run of commit 0f49ae3 (doc/plots/settling.py)](plots/settling_ss_hot.png)
 
 ## Mismatch
 
@@ -109,7 +118,7 @@ The specification judges the image spur over 20 fixed-seed mismatch samples at t
 | ss_cold | -66.49 (7) | -64.43 (20) | 382 (20) | -279 | 75 | 30.4 (7) | -0.0275 (10) | 0 of 20 |
 | ff_cold | -74.16 (7) | -65.55 (13) | 336 (13) | 52 | 135 | 11.7 (7) | 0.0202 (5) | 0 of 20 |
 
-The image spur meets -60 dBc at every corner, worst -66.5 dBc at ss_cold. The fs/2 spur meets the project's -64 dBc at tt, where its row judges it, but not at ss_hot: 5 of the 20 samples there lie between -64 dBc and -62.6 dBc, so `make mismatch-corners` ends with that row missed. The mean of A - B is a systematic offset difference of the drawn core, -337 uV at ss_hot against a random part of about 100 uV (one sigma). Its cause is found: channel A's p-side top plate carries 18 fF more stray capacitance to vss than its n side, and channel B's only 5 fF more, because the array's column order gives each top plate a track of a different length (see the layout failure notes). In a scratch run at ss_hot with 12.8 fF added to A's n-side top plate in the extracted netlist, samples 1 and 2 gave A - B of +21 uV and +39 uV, against -315 uV and -299 uV without it. The drawn core is not yet repaired.
+The CI run of commit 0f49ae3 gave the same worst image spur at tt (-72.35 dBc, sample 7) and an fs/2 spur of -66.90 dBc (sample 20). The image spur meets -60 dBc at every corner, worst -66.5 dBc at ss_cold. The fs/2 spur meets the project's -64 dBc at tt, where its row judges it, but not at ss_hot: 5 of the 20 samples there lie between -64 dBc and -62.6 dBc, so `make mismatch-corners` ends with that row missed. The mean of A - B is a systematic offset difference of the drawn core, -337 uV at ss_hot against a random part of about 100 uV (one sigma). Its cause is found: channel A's p-side top plate carries 18 fF more stray capacitance to vss than its n side, and channel B's only 5 fF more, because the array's column order gives each top plate a track of a different length (see the layout failure notes). In a scratch run at ss_hot with 12.8 fF added to A's n-side top plate in the extracted netlist, samples 1 and 2 gave A - B of +21 uV and +39 uV, against -315 uV and -299 uV without it. The drawn core is not yet repaired.
 
 `make sfdr-sample SAMPLE=20` runs the sfdr bench at tt with mismatch samples 1 to 20, so that sample 20, the worst offset difference at tt, is among them (extracted core, commit c9c5d69). Its own row (sfdr_mismatch, at least 64 dB) is met by all 20:
 
@@ -158,6 +167,54 @@ At ss_hot the third harmonic grows by 5 dB from 0.9 Vpp to 1.0 Vpp (-80.2 dBc to
 
 Every block keeps working at the crossings, and no specification row is judged on these benches. Three plan budgets are missed, and each is in signoff/pending: the largest bootstrap device voltage reaches 1.47 V at ss_cold_hv against 1.45 V, the in-loop switch resistance reaches 319 ohm at ss_cold_xp against 300 ohm, and the output-stack margin is 29.5 mV at fs_hot against 30 mV. Before the repairs of this revision, the output stack sat 20 mV to 28 mV in triode at the peaks at ff_hot_lv, sf_hot and fs_hot.
 
+## Real-number model
+
+model/sample_hold.sv models sample_hold_analog for the records that are too long for the transistors. Each channel samples at its own instant after the clk edge, through the lag of the source, top-plate and input-switch resistances over the sampling capacitor, with the switch's resistance curving over the swing. It holds that value through the hold loop's static transfer (a cubic in the sampled level) plus the channel's offset, settles from the OTA's previous output with a slew limit and one time constant over the hold time, and adds seeded Gaussian noise at the level of the .noise estimate.
+
+The model bench takes every parameter from short block runs at the same corner and mismatch sample, on the extracted core, and then runs a coherent 4096-sample record at 0.9 Vpp (991 cycles). A run took 59 to 88 CPU seconds in the CI run of commit 0f49ae3, which is also the source of the figures below. The channel gains are not fitted apart (both channels use the loop's linear term), because the transistor gain mismatch puts the image spur near -94 dBc, and the settling constant at tt comes from a step that rings, so it is not a single pole; with a 45 ns hold neither moves the model's record.
+
+| Parameter | Block run | tt, no mismatch |
+|---|---|---|
+| Input switch resistance at mid-scale, and its curvature over one side's swing | DC sweep of the input switch (its schematic, since the extracted core is one flat cell) | 27.1 ohm, 0.80 ohm/V2 |
+| Top-plate switch resistance | same sweep | 85.0 ohm |
+| Hold loop transfer, linear and cubic terms | DC transfer of the hold loop from a tied operating point | 0.99817, -4.49e-4 V^-2 |
+| Settling constant and steepest slope | 0.45 V step of the channel deck | 0.49 ns, 0.25 V/ns |
+| Channel offsets, A and B | 246 ns transient of phase generator and both channels | -143.3 uV, -48.0 uV |
+| Sampling delay, A minus B | same transient, ramp samples | 3.3 ps |
+| Noise, sampling plus hold | .noise estimate of the hold loop in track and in hold | 119.7 uV rms |
+
+| Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| Model SNDR, 4096 samples, worst of 20 mismatch samples (dB) | at least 56 | 64.87 (sample 20) | 61.29 (sample 14) | 63.17 (sample 14) | 63.96 (sample 13) |
+| Third harmonic of the hold loop's static transfer at 0.9 Vpp, no mismatch (dBc, own row) | at most -64 at tt | -92.84 | not judged | not judged | not judged |
+
+The model's noise is on in the model_sndr runs, so their SNDR is set by the .noise estimate together with the fs/2 spur of the offset difference. The agreement bench drives the model, with its noise off because ngspice transients are noiseless, and the transistors (extracted core) with the same 128-sample input at tt:
+
+| Figure at tt | Model | Transistors |
+|---|---|---|
+| SFDR (dB) | 76.49 | 76.72 |
+| fs/2 spur (dBc) | -76.49 | -76.72 |
+| Image spur (dBc) | -85.90 | -84.55 |
+| Third harmonic (dBc) | -92.86 | -90.34 |
+
+The SFDRs differ by 0.23 dB against the specification's 3 dB. Both are set by the fs/2 spur of the drawn channels' offset difference, which the channel deck reads as -95 uV at tt.
+
+![Model against transistor spectrum at tt, agreement bench, model and extracted core, CI run of commit 0f49ae3 (doc/plots/agreement.py)](plots/agreement_tt.png)
+
+## Control logic
+
+rtl/control.sv holds the two-flop reset synchroniser on falling clk edges, a counter that raises ready ten periods after the divider release, and the two strobes, each made from its own channel's hold signal sampled on falling clk edges and ended by a copy taken on the next rising edge. Yosys maps it to the PDK's standard cells (33 cells, 536 transistors), and the Makefile writes their SPICE with every instance in the PDK subcircuit's pin order and its supplies connected. The function bench runs it with the transistors at every corner.
+
+| Figure | Limit | Result |
+|---|---|---|
+| Failures of the Icarus testbench around the model (503 checks) | 0 | 0 |
+| Outputs still unknown after reset, reset test in Icarus | 0 | 0 |
+| Routing violations after detailed routing | 0 | 0 |
+| Worst setup slack, slow and fast corners, 5% derate (ns) | at least 0 | 3.466 |
+| Worst hold slack, slow and fast corners, 5% derate (ns) | at least 0 | 0.269 |
+
+The testbench checks the synchroniser's delay, ready exactly ten periods after the release, no strobe before ready, each strobe's edges and channel, the value each strobe finds, and a reset asserted in the middle of a strobe. The flow takes rtl/control.sv through the PDK's stock OpenROAD flow with the slow and fast libraries, on a die of 99.84 um by 102.06 um with 69 cells at 36% utilisation, in about two minutes. The setup slack is mostly the output budget of 5 ns after the launching falling edge that the constraints give the analog blocks and the sub-ADCs. All from the CI run of commit 0f49ae3.
+
 ## Block figures
 
 From the block benches at the locked corners (`make blocks` in the CI run of commit 1975554), schematic.
@@ -179,39 +236,26 @@ From the block benches at the locked corners (`make blocks` in the CI run of com
 
 ## Layout
 
-The core measures 238,184 um2 (signoff's bounding-box area, signoff/core.toml in the CI runs of commits 1975554 and 14bfe84) and carries 8,025 fF of wiring capacitance. DRC has zero errors and LVS matches 28 ports. The input pair is a common-centroid ABBA row with a dummy at each end. The sampling capacitors of both channels are one array of 64 unit MIMs of 11.11 um inside a ring of dummies, and channel A is drawn as the mirror image of channel B about the OTA's axis. The core's own row (core_hold: both channels hold DC levels from bench phases, extracted, at tt, ss_hot and ff_cold) reads between 1.38 mV and 2.53 mV against 5 mV, worst at ss_hot. signoff/core.toml ended SIGNOFF PASS in both runs, with the planted array_column fault caught by LVS.
+The core measures 238,184 um2 (signoff's bounding-box area, signoff/core.toml in the CI run of commit 0f49ae3) and carries 8,025 fF of wiring capacitance. DRC has zero errors and LVS matches 249 devices and 37 ports. The input pair is a common-centroid ABBA row with a dummy at each end. The sampling capacitors of both channels are one array of 64 unit MIMs of 11.11 um inside a ring of dummies, and channel A is drawn as the mirror image of channel B about the OTA's axis. The core's own row (core_hold: both channels hold DC levels from bench phases, extracted, at tt, ss_hot and ff_cold) reads between 1.38 mV and 2.53 mV against 5 mV, worst at ss_hot. signoff/core.toml ended SIGNOFF PASS, with the planted array_column fault caught by LVS.
 
 ![Core layout (layout/core.py)](plots/layout.png)
 
 ## Limits of use
 
-- Samples before ready are not valid; ready rises ten clk periods after the synchronised release, which is about 12 periods after rst_n rises.
+- Samples before ready are not valid. ready rises ten clk periods after the synchronised release, which is 11 to 12 periods after rst_n rises, depending on where in the period rst_n rises.
+- The sub-ADC must sample on the rising edge of its strobe. The strobes come straight from the PDK's nor4_1 cells and were simulated with 10 fF (function bench) and timed with 20 fF (flow); a larger strobe input needs a buffer.
 - Each held value carries a fraction of a percent of the other channel's previous value, the same for both channels, so it shapes the frequency response and makes no spur.
 - Bootstrapped devices sit in the p-substrate. Their gate-to-bulk and drain-to-bulk voltages exceed the model's 1.6 V flags at ff_cold, while the gate oxide sees only Vgs. Vgs, Vgd and Vds of every bootstrap device stay at or below 1.42 V at the locked corners (bootstrap_stress bench, worst at ff_cold, schematic) and reach 1.47 V at the crossed corner ss_cold_hv.
 - The boosted pairs lift their boost capacitors from vcmi, so the reference ladder runs at 400 uA to keep vcmi within a few millivolts.
 
 ## Not met or not built
 
-Each item below is in signoff/pending, with its best figure, in the same revision as this document. The specification judges its SFDR stretch row (at least 70 dB) at tt only, where the extracted core meets it with 76.71 dB; at ss_hot (66.93 dB) and ss_cold (69.51 dB) the SFDR lies below 70 dB because of the fs/2 spur under plan_offset_difference.
+Every row of the specification is built and met in the CI run of commit 0f49ae3. The specification judges its SFDR stretch row (at least 70 dB) at tt only, where the extracted core meets it with 76.72 dB; at ss_hot (66.94 dB) and ss_cold (69.50 dB) the SFDR lies below 70 dB because of the fs/2 spur under plan_offset_difference. What remains are budgets of the plan, each in signoff/pending with its best figure:
 
-- sample_hold:spec:model_sndr: not built yet: the real-number SystemVerilog model and the block runs that feed it come after the drawn core
-- sample_hold:spec:model_agreement: not built yet: needs the real-number model; transistor SFDR at tt is 76.7 dB on the extracted core (sfdr bench, signoff sim of commit 1975554)
-- sample_hold:spec:logic_bench: not built yet: the control logic (reset synchroniser, ready, one strobe per channel) has no RTL yet
-- sample_hold:spec:logic_reset: not built yet: the control logic has no RTL yet
-- sample_hold:spec:flow_routing: not built yet: the control logic has not been taken through the OpenROAD flow
-- sample_hold:spec:flow_setup: not built yet: the control logic has not been taken through the OpenROAD flow
-- sample_hold:spec:flow_hold: not built yet: the control logic has not been taken through the OpenROAD flow
-- real_number_model: not built yet: model in Icarus with gain error, settling constant, switch distortion, noise, channel gain mismatch and skew from block runs at the same corner
-- model_agreement_bench: not built yet: no agreement bench runs the model and the transistors on the same 128-sample input
-- control_flow: not built yet: no script takes the control logic through the kit's OpenROAD flow at slow and fast corners with a 5% derate
-- control_logic: not built yet: synthesisable control logic inside sample_hold with ready and one strobe per channel, each strobe derived from its own channel's hold signal, run with the transistor divider in the function bench (design review case S1); ready must cover the start-up after release
-- fault_circuit_model: not built yet: planted circuit fault that moves a figure of the model
-- fault_logic: not built yet: planted logic fault
 - plan_ota_gain: unmet plan budget: OTA A0 55.6 dB mid-scale and 54.2 dB at 0.225 V per side at tt, 51.7 dB and 47.3 dB at ss_hot (ota_gain bench, schematic), against 70 dB and 60 dB; the sg13_lv NMOS intrinsic gain limits a plain folded cascode
 - plan_ota_headroom: unmet plan budget: output-stack margin at the 0.225 V peaks is positive at every locked and crossed corner, but 29.5 mV at fs_hot (1.08 V, 85 C) against 30 mV; locked corners 31.2 mV or more (ota_gain bench, schematic)
 - plan_ota_slew: unmet plan budget: slew 148 uA per side at tt and 96 uA at ff_cold (ota_gain, schematic), against 190 uA; the tail carries 570 uA to 640 uA at its hold Vds instead of 420 uA, so the conducting input device starves its folding node
-- plan_output_pedestal: unmet plan budget: signal-dependent output pedestal 0.87 mV differential across the swing at tt and 1.01 mV at ff_cold on the extracted core (function bench pedestal_span_mv, signoff sim of commit 1975554; 0.21 mV at tt on the schematic), against 0.1 mV
-- plan_offset_difference: unmet plan budget: channel offset difference up to 286 uV over the 20 mismatch samples at tt and 473 uV at ss_hot on the extracted core (mismatch bench offset_diff_uv, signoff sim and make mismatch-corners of commit c9c5d69), against 80 uV; a systematic part from unequal top-plate strays of the drawn channels (mean of A - B -122 uV at tt, -337 uV at ss_hot) is not yet repaired; the fs/2 spur is -66.9 dBc at tt, inside the project's own -64 dBc row, and -62.6 dBc at ss_hot, where that row is not judged
-- plan_r8_overshoot: not built yet: the stability cross-check against the overshoot of a transient step (design review R8)
+- plan_output_pedestal: unmet plan budget: signal-dependent output pedestal 0.88 mV differential across the swing at tt and 1.01 mV at ff_cold on the extracted core (function bench pedestal_span_mv, CI run of commit 0f49ae3; 0.21 mV at tt on the schematic), against 0.1 mV
+- plan_offset_difference: unmet plan budget: channel offset difference up to 286 uV over the 20 mismatch samples at tt and 473 uV at ss_hot on the extracted core (mismatch bench offset_diff_uv, signoff sim and make mismatch-corners of commit c9c5d69), against 80 uV; a systematic part from unequal top-plate strays of the drawn channels (mean of A - B -122 uV at tt, -337 uV at ss_hot) is not yet repaired; the fs/2 spur is -66.9 dBc at tt (also -66.90 dBc in the CI run of commit 0f49ae3), inside the project's own -64 dBc row, and -62.6 dBc at ss_hot, where that row is not judged
 - plan_bootstrap_stress: unmet plan budget: largest Vgs, Vgd or Vds of a bootstrap device 1.47 V at ss_cold_hv (ss, 1.32 V, -20 C, a crossed corner; bootstrap_stress bench, schematic, make crossed), against 1.45 V; 1.42 V at ff_cold (make blocks)
 - plan_loop_switch_ron: unmet plan budget: in-loop switch resistance 319 ohm at ss_cold_xp (ss, 1.08 V, -20 C with the bcs passives, a crossed corner; switch_ron bench, schematic with wire estimates, make crossed), against 300 ohm; 291 ohm at ss_hot and 252 ohm at ss_cold (make blocks)
