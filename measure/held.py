@@ -94,9 +94,10 @@ def strobed_samples(table, expected):
         raise ValueError(f"fewer than {expected} samples are held after ready")
     edges = sorted((float(t), channel) for channel in "ab"
                    for t in crossings(time, table[f"strobe_{channel}"], level, rising=True))
-    misses = sum(1 for t, _ in edges if t < ready)
+    after = [(t, c) for t, c in edges if t >= ready]
+    misses = len(edges) - len(after) + max(0, expected - len(after))
     strobes = []
-    for edge, channel in [(t, c) for t, c in edges if t >= ready][:expected]:
+    for edge, channel in after[:expected]:
         earlier = [s for s in samples if s.release < edge]
         if not earlier:
             misses += 1
@@ -109,7 +110,6 @@ def strobed_samples(table, expected):
             misses += 1
             continue
         strobes.append(Strobe(channel=channel, time=edge, sample=sample, value=value))
-    misses += max(0, expected - len([t for t, _ in edges if t >= ready]))
     return strobes, misses, ready
 
 
