@@ -270,6 +270,21 @@ def run_model(folder, parameter_file, record_file, samples, frequency, phase_deg
     return outputs
 
 
+def sfdr_deck(folder, header, netlist):
+    """The sfdr bench's own deck with signoff's header and netlist in place of its includes.
+
+    The deck's include of the core's schematic is dropped, because the netlist brings the core.
+    """
+    with open(os.path.join(ROOT, "benches", "sfdr.sp"), encoding="ascii") as handle:
+        title, *body = handle.read().splitlines()
+    body = [line for line in body if line != ".include $ROOT/design/core.sp"]
+    lines = [f"model agreement: {title}", f".include {header}", f".include {netlist}", *body]
+    path = os.path.join(folder, "sfdr_transistor.sp")
+    with open(path, "w", encoding="ascii") as handle:
+        handle.write("\n".join(lines).replace("$ROOT", ROOT) + "\n")
+    return path
+
+
 def environment():
     names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
     missing = [name for name in names if not os.environ.get(name)]
@@ -321,7 +336,7 @@ def bench_agreement():
     model_result = fits.record_spectrum(outputs, SFDR_SKIP, SFDR_LENGTH, SFDR_CYCLES)
 
     # Transistors: the sfdr bench's deck on the same input
-    deck = render("sfdr_transistor.sp", folder, cells, header, netlist)
+    deck = sfdr_deck(folder, header, netlist)
     ngspice(deck, folder, ["sfdr.txt"])
     transistor_result = transistor_record(folder)
 
