@@ -35,6 +35,34 @@ cready ready 0 10f
 
 .control
 save v(sig) v(outap) v(outan) v(outbp) v(outbn) v(hold_a) v(hold_b) v(xdut.divider_rst_n) v(ready) v(strobe_a) v(strobe_b)
+
+* CONTROL BLOCK SUPPLY
+* ngspice gives no current at a port inside a subcircuit, so the control gates' supply current is
+* summed from the DC source currents (PSP's ise, negative in a PMOS that conducts from vdd) of every
+* PMOS whose source is on vdd, listed by cell from build/control/control.sp. The sum leaves out the
+* devices' charge currents. A name that is not in the netlist fails the sum and prints no figure.
+set dot = "."
+set current = ".nsg13_lv_pmos[ise]"
+set devices = ( x1.xp0 x2.xp0 x3.xp0 x4.xp0 x5.xp0 x6.xp0 x6.xp1 x7.xp0 x7.xp1 x7.xp2 x7.xp3 x8.xp0 x8.xp1 x8.xp2 )
+set devices = ( $devices x9.xp0 x9.xp1 x9.xp2 x9.xp3 x11.xp0 x12.xp0 x12.xp2 x14.xp0 x15.xp0 x16.xp0 x17.xp0 )
+set devices = ( $devices x18.xp0 x18.xp2 x18.xp4 x33.xp0 x33.xp1 )
+foreach cell x10 x13 x19
+  foreach device xp0 xp1 xp2 xp4
+    set devices = ( $devices $cell$dot$device )
+  end
+end
+foreach cell x20 x21 x22 x23 x24 x25 x26 x27 x28 x29 x30 x31 x32
+  foreach device xp0 xp1 xp2 xp3 xp5 xp7 xp8 xp10 xp12 xp13 xp14 xp15
+    set devices = ( $devices $cell$dot$device )
+  end
+end
+set supply = 0
+foreach device $devices
+  save @n.xdut.xcontrol.$device$current
+  set supply = "$supply - @n.xdut.xcontrol.$device$current"
+end
+save v(vdd)
+
 tran 0.1n 1460n 0 0.2n uic
 set wr_singlescale
 set wr_vecnames
@@ -48,5 +76,12 @@ let ready = v(ready)
 let strobe_a = v(strobe_a)
 let strobe_b = v(strobe_b)
 wrdata function.txt sig outa outb hold_a hold_b divider_rst_n ready strobe_a strobe_b
+
+* Seven pairs of clk periods from ready on, as the sfdr bench averages its supply power
+let control_current = $supply
+let control_power = control_current * v(vdd)
+meas tran control_power_avg avg control_power from=700n to=1400n
+let control_power_uw = 1e6 * control_power_avg
+print control_power_uw
 .endc
 .end

@@ -41,12 +41,18 @@ set vocm_final = "$&vocm_final"
 set worst = 0
 set vocm_worst = 0
 set released = 0
+set held = 0
 
 foreach release 195.2n 995.2n
   if $release = 995.2n
     let edge_end = $release + 200p
     alter @v.xrst.vpwl[pwl] = [ 0 0 $release 0 $&edge_end $&vdd ]
     tran 0.1n 1550n 0 0.25n uic
+    * Low 5 ns ahead of the late release, so a release that stopped moving fails the run
+    meas tran rst_before find v(divider_rst_n) at=990n
+    if rst_before < 0.5 * vdd
+      set held = 1
+    end
     let cma = 0.5 * (v(outap) + v(outan))
     let cmb = 0.5 * (v(outbp) + v(outbn))
   end
@@ -71,11 +77,11 @@ end
 
 * FIGURES
 echo final common mode $cma_final V, vocm $vocm_final V
-if $released = 2
+if $released = 2 & $held = 1
   echo cm_error_mv = $worst
   echo vocm_error_mv = $vocm_worst
 else
-  echo "reset was not released in every run"
+  echo "reset was not held until the late release or not released in every run"
 end
 .endc
 .end

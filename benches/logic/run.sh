@@ -11,8 +11,8 @@ iverilog -g2012 -o testbench.vvp "$root/benches/logic/testbench.sv" "$root/model
 vvp -n testbench.vvp > testbench.log
 grep -v '\$finish called' testbench.log
 
-# RESET FROM UNKNOWN INPUTS
-iverilog -g2012 -o reset_test.vvp "$root/benches/logic/reset_test.sv" "$root/rtl/control.sv"
+# RESET FROM UNKNOWN INPUTS AND RELEASE
+iverilog -g2012 -o reset_test.vvp "$root/benches/logic/reset_test.sv" "$root/model/sample_hold.sv" "$root/rtl/control.sv"
 vvp -n reset_test.vvp > reset_test.log
 grep -v '\$finish called' reset_test.log
 
