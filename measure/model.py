@@ -107,27 +107,44 @@ def loop_hd3_dbc(gain1, gain3, amplitude):
 
 # CHANNELS
 
-def channel_figures(table, gain):
-    """Offset and sampling delay of each channel from the channels deck.
+def transfer_value(transfer, level):
+    """Hold loop output for a sampled level, from its linear, square and cubic terms."""
+    gain1, gain2, gain3 = transfer
+    return gain1 * level + gain2 * level ** 2 + gain3 * level ** 3
 
-    The deck holds seven samples in the order a b a b a b a: 0 V four times, then three on a
-    ramp through zero at their clk edges. Offsets come from samples 2 and 3, whose neighbours hold
-    0 V, and delays from samples 5 and 6, whose neighbours are on the ramp too. gain is the
-    hold loop's, which turns a held ramp sample back into the input it sampled.
+
+def channel_figures(table, transfer):
+    """Offset, gain error and sampling delay of each channel from the channels deck.
+
+    The deck holds eleven samples in the order a b a b ...: 0 V four times, three on a ramp
+    through zero at their clk edges, then 0.45 V four times. Offsets come from samples 2 and 3,
+    delays from samples 5 and 6 and gains from samples 10 and 11, each of whose neighbours is of
+    its own kind. transfer holds the hold loop's linear, square and cubic terms. A channel's gain
+    error is relative to that transfer, as the model applies it, and its own gain turns a held
+    ramp sample back into the input it sampled.
     """
     time = table["time"]
     edges = crossings(time, table["clk"], midlevel(table["clk"]), rising=True)
     samples = held_samples(table)
-    if len(samples) != 7 or [s.channel for s in samples] != list("abababa"):
-        raise ValueError(f"{len(samples)} held samples, seven expected in the order a b a b a b a")
+    if len(samples) != 11 or [s.channel for s in samples] != list("abababababa"):
+        raise ValueError(f"{len(samples)} held samples, eleven expected in the order a b a b ...")
     if max(abs(s.input) for s in samples[:4]) > 1e-3:
         raise ValueError("the first four held levels are not 0 V")
-    if not 0.9 < gain < 1.1:
-        raise ValueError(f"hold loop gain {gain:.4g} is outside 0.9 to 1.1")
+    levels = [s.input for s in samples[7:]]
+    if min(levels) < 0.3 or max(levels) - min(levels) > 1e-3:
+        raise ValueError("the last four held levels are not one level of 0.3 V or more")
+    gain1 = transfer[0]
+    if not 0.9 < gain1 < 1.1:
+        raise ValueError(f"hold loop gain {gain1:.4g} is outside 0.9 to 1.1")
 
     figures = {}
     offsets = {"a": samples[2].output, "b": samples[1].output}
-    for channel, ramp in (("a", 4), ("b", 5)):
+    for channel, ramp, level in (("a", 4, 10), ("b", 5, 9)):
+        held = samples[level]
+        gain = (held.output - offsets[channel]) / transfer_value(transfer, held.input) - 1.0
+        if abs(gain) > 0.05:
+            raise ValueError(f"channel {channel}: gain error {gain:.4g} is beyond 5%")
+
         sample = samples[ramp]
         window = value_at(time, table["sig"], [sample.instant - 1e-9, sample.instant + 1e-9])
         slope = float(window[1] - window[0]) / 2e-9
@@ -136,9 +153,9 @@ def channel_figures(table, gain):
         before = edges[edges <= sample.instant]
         if before.size == 0:
             raise ValueError(f"channel {channel}: no clk edge before its ramp sample")
-        sampled = (sample.output - offsets[channel]) / gain
+        sampled = (sample.output - offsets[channel]) / (gain1 * (1.0 + gain))
         effective = sample.instant + (sampled - sample.input) / slope
-        figures[channel] = {"offset": offsets[channel], "delay": effective - before[-1]}
+        figures[channel] = {"offset": offsets[channel], "gain": gain, "delay": effective - before[-1]}
 
     # Hold time at the normal 50 ns period: the period less the delays at both ends of a hold
     first = samples[0]
@@ -152,10 +169,18 @@ def channel_figures(table, gain):
     return figures
 
 
-def step_settling(table, channel="b"):
-    """Time constant and slew rate of the OTA output over the channel's last hold.
+def input_offset(output, summing, ota_gain):
+    """Input-referred offset of the OTA from its differential output and input at one point."""
+    if ota_gain <= 0.0:
+        raise ValueError("the OTA gain must be positive")
+    return summing + output / ota_gain
 
-    The hold starts with a step and lasts to its release or to the end of the run. The time
+
+def step_settling(table, channel="b", after=None):
+    """Time constant and slew rate of the OTA output over one hold of the channel.
+
+    The hold is the channel's first to begin after the time given, or its last. It starts with a
+    step and lasts to its release or to the end of the run. The time
     constant comes from the times where the remaining error falls through 10% and 1% of the
     step; the slew rate is the steepest slope over 0.5 ns.
     """
@@ -164,6 +189,8 @@ def step_settling(table, channel="b"):
     hold = table[f"hold_{channel}"]
     rises = crossings(time, hold, midlevel(hold), rising=True)
     falls = crossings(time, hold, midlevel(hold), rising=False)
+    if after is not None:
+        rises = rises[rises > after][:1]
     if rises.size == 0:
         raise ValueError(f"channel {channel} never holds")
     begin = rises[-1]

@@ -8,6 +8,8 @@ import resource
 import subprocess
 import sys
 
+import numpy as np
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
@@ -30,11 +32,19 @@ AMPLITUDE = 0.45
 # The sfdr bench's record and input
 SFDR_CYCLES = 31
 SFDR_LENGTH = 128
-SFDR_SKIP = 18
+SFDR_SKIP = 6
 SFDR_HZ = 4.84375e6
 SFDR_PHASE_DEG = 17.0
 FIRST_EDGE = 120.0e-9
 RELEASE = 145.2e-9
+
+
+# Largest difference of the OTA's input-referred offset at the operating point between the hold
+# loop and channels decks of one run. At tt with mismatch sample 2 the decks gave -119.098 uV and
+# -119.015 uV, and a tenfold tighter reltol moved the hold loop's figure by 0.083 uV and the
+# channels deck's by less than 0.001 uV. The limit sits ten times above that error. The hold loop
+# deck without its phase generator gave -974 uV at the same sample.
+OFFSET_AGREEMENT = 1e-6
 
 
 class Failure(Exception):
@@ -153,10 +163,12 @@ def ngspice(deck, folder, outputs):
         path = os.path.join(folder, output)
         if os.path.exists(path):
             os.remove(path)
+    start = cpu_seconds()
     run(["ngspice", "-b", deck], folder, f"{name}.log")
     for output in outputs:
         if not os.path.exists(os.path.join(folder, output)):
             raise Failure(f"{name} wrote no {output}")
+    print(f"{name} deck took {cpu_seconds() - start:.1f} CPU s")
 
 
 # BLOCK RUNS
@@ -167,9 +179,15 @@ def block_runs(folder, cells, header, netlist):
     ngspice(deck, folder, ["hold_op.txt", "hold_transfer.txt", "hold_feedback.txt",
                            "noise_hold.txt", "noise_sample.txt"])
     operating = fits.read_printed(os.path.join(folder, "hold_op.txt"))
+    missing = [name for name in ("op_level", "op_output", "op_summing", "cm_error") if name not in operating]
+    if missing:
+        raise Failure(f"hold_op.txt has no {', '.join(missing)}")
+    if abs(operating["op_level"]) > 1e-9:
+        raise Failure(f"the hold loop's operating point is read at {operating['op_level']:.3g} V, not 0 V")
     transfer = fits.read_columns(os.path.join(folder, "hold_transfer.txt"), 3)
     feedback = fits.read_printed(os.path.join(folder, "hold_feedback.txt"))["feedback"]
     gain1, gain2, gain3, ota_gain = fits.fit_transfer(transfer[:, 1], transfer[:, 2], feedback)
+    hold_offset = fits.input_offset(operating["op_output"], operating["op_summing"], ota_gain)
 
     noise_hold, _ = read_totals(os.path.join(folder, "noise_hold.txt"))
     noise_sample, _ = read_totals(os.path.join(folder, "noise_sample.txt"))
@@ -186,9 +204,19 @@ def block_runs(folder, cells, header, netlist):
     deck = render("channels.sp", folder, cells, header, netlist)
     ngspice(deck, folder, ["channels.txt"])
     table = read_table(os.path.join(folder, "channels.txt"),
-                       ["sig", "clk", "outa", "outb", "hold_a", "hold_b", "ota"])
-    channels = fits.channel_figures(table, gain1)
-    settle_tau, slew = fits.step_settling(table)
+                       ["sig", "clk", "outa", "outb", "hold_a", "hold_b", "ota", "sum"])
+    channels = fits.channel_figures(table, (gain1, gain2, gain3))
+    step = table["time"][np.argmax(table["sig"] > 0.3)]
+    settle_tau, slew = fits.step_settling(table, "b", after=step)
+
+    # Both decks start from the same tied state, so the core's mismatch must give one offset
+    if table["time"][0] != 0.0:
+        raise Failure("channels.txt does not start at the operating point")
+    channels_offset = fits.input_offset(table["ota"][0], table["sum"][0], ota_gain)
+    if abs(channels_offset - hold_offset) > OFFSET_AGREEMENT:
+        raise Failure(f"the OTA offset at the operating point is {1e6 * hold_offset:.3f} uV in the hold loop "
+                      f"deck and {1e6 * channels_offset:.3f} uV in the channels deck, more than "
+                      f"{1e6 * OFFSET_AGREEMENT:.3g} uV apart: the decks do not draw the same core")
 
     # The model lags the input by the tracking RC after its sampling instant, so its skew is the
     # measured effective delay with that lag added back.
@@ -205,6 +233,8 @@ def block_runs(folder, cells, header, netlist):
         "settle_tau": settle_tau,
         "slew_rate": slew,
         "hold_time": channels["hold_time"],
+        "gain_a": channels["a"]["gain"],
+        "gain_b": channels["b"]["gain"],
         "offset_a": channels["a"]["offset"],
         "offset_b": channels["b"]["offset"],
         "skew_a": channels["a"]["delay"] + lag,
@@ -227,6 +257,9 @@ def block_runs(folder, cells, header, netlist):
         "settle_tau_ns": 1e9 * settle_tau,
         "slew_v_per_ns": 1e-9 * slew,
         "hold_time_ns": 1e9 * channels["hold_time"],
+        "gain_a_pct": 100.0 * channels["a"]["gain"],
+        "gain_b_pct": 100.0 * channels["b"]["gain"],
+        "gain_diff_pct": 100.0 * (channels["a"]["gain"] - channels["b"]["gain"]),
         "offset_a_uv": 1e6 * channels["a"]["offset"],
         "offset_b_uv": 1e6 * channels["b"]["offset"],
         "offset_diff_uv": 1e6 * (channels["a"]["offset"] - channels["b"]["offset"]),
@@ -237,6 +270,8 @@ def block_runs(folder, cells, header, netlist):
         "noise_hold_uv": 1e6 * noise_hold,
         "noise_sample_uv": 1e6 * noise_sample,
         "noise_rms_uv": 1e6 * parameters["noise_rms"],
+        "op_offset_hold_loop_uv": 1e6 * hold_offset,
+        "op_offset_channels_uv": 1e6 * channels_offset,
     }
     return parameters, figures
 

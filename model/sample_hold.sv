@@ -40,12 +40,22 @@ module sample_hold_model (
   localparam real HOLD_RISE_PS = 4640.0;
   localparam real HOLD_FALL_PS = 300.0;
 
+  // PARAMETER FILE
+  // A file must name every parameter below, because a missing line would silently keep the
+  // default, a figure of another corner and sample. Without a file the defaults serve.
+  localparam integer PARAMETER_COUNT = 20;
+  string parameter_names [0:PARAMETER_COUNT-1];
+  bit parameter_seen [0:PARAMETER_COUNT-1];
   string parameter_file;
-  integer file, status;
+  integer file, status, index;
   string name;
   real value;
 
   initial begin
+    parameter_names = '{"switch_r0", "switch_r2", "source_r", "top_r", "sample_cap", "loop_gain1",
+                        "loop_gain2", "loop_gain3", "settle_tau", "slew_rate", "hold_time", "gain_a",
+                        "gain_b", "offset_a", "offset_b", "skew_a", "skew_b", "noise_rms", "seed",
+                        "noise_on"};
     if ($value$plusargs("parameters=%s", parameter_file)) begin
       file = $fopen(parameter_file, "r");
       if (file == 0) $fatal(1, "no parameter file %s", parameter_file);
@@ -74,8 +84,13 @@ module sample_hold_model (
         else if (name == "seed") seed = $rtoi(value);
         else if (name == "noise_on") noise_on = $rtoi(value);
         else $fatal(1, "unknown model parameter %s", name);
+        for (index = 0; index < PARAMETER_COUNT; index = index + 1)
+          if (name == parameter_names[index]) parameter_seen[index] = 1'b1;
       end
       $fclose(file);
+      for (index = 0; index < PARAMETER_COUNT; index = index + 1)
+        if (!parameter_seen[index])
+          $fatal(1, "model parameter %s missing from %s", parameter_names[index], parameter_file);
     end
   end
 

@@ -1,6 +1,7 @@
 import importlib.util
 import math
 import os
+import re
 import subprocess
 
 import numpy as np
@@ -163,20 +164,23 @@ def test_missing_file_fails(tmp_path):
 
 # CHANNELS
 
+RAMP = 2.0e7
+LEVEL = 0.45
+
+
 def channels_input(edges):
-    """0 V four times, then a ramp through zero at each edge, as the deck does."""
+    """0 V four times, a ramp through zero at each of the next three edges, then 0.45 V, as the deck does."""
     def signal(t):
         index = int(np.argmin([abs(t - edge) for edge in edges]))
         if index < 4:
             return 0.0
-        return (1 if index % 2 == 0 else -1) * RAMP * (t - edges[index])
+        if index < 7:
+            return (1 if index % 2 == 0 else -1) * RAMP * (t - edges[index])
+        return LEVEL
     return signal
 
 
-RAMP = 2.0e7
-
-
-def channels_table(tmp_path, count=7, **errors):
+def channels_table(tmp_path, count=11, **errors):
     edges = regular_edges(count)
     table = build(channels_input(edges), edges, **errors)
     path = tmp_path / "channels.txt"
@@ -188,33 +192,53 @@ def channels_table(tmp_path, count=7, **errors):
 def test_channel_figures_known_errors(tmp_path, gain_a, gain_b):
     table = channels_table(tmp_path, gain_a=gain_a, gain_b=gain_b, offset_a=-250e-6,
                            offset_b=120e-6, delay_a=-1.0e-9, delay_b=-0.95e-9)
-    figures = model.channel_figures(table, 0.5 * (gain_a + gain_b))
+    figures = model.channel_figures(table, (0.998, 0.0, 0.0))
     assert figures["a"]["offset"] == pytest.approx(-250e-6, abs=1e-9)
     assert figures["b"]["offset"] == pytest.approx(120e-6, abs=1e-9)
+    assert figures["a"]["gain"] == pytest.approx(gain_a / 0.998 - 1.0, abs=1e-9)
+    assert figures["b"]["gain"] == pytest.approx(gain_b / 0.998 - 1.0, abs=1e-9)
     # The synthetic clk and hold lines step between two time points, so their crossings fall half a
-    # step (50 ps) ahead of the edge and the delays read 50 ps late; the gain is the two channels'
-    # mean, which moves each delay by 20 mV / 20 mV/ns times half the gain difference, 0.5 ps
-    assert figures["a"]["delay"] == pytest.approx(-1.0e-9 + 50e-12, abs=2e-12)
-    assert figures["b"]["delay"] == pytest.approx(-0.95e-9 + 50e-12, abs=2e-12)
+    # step (50 ps) ahead of the edge and the delays read 50 ps late
+    assert figures["a"]["delay"] == pytest.approx(-1.0e-9 + 50e-12, abs=0.5e-12)
+    assert figures["b"]["delay"] == pytest.approx(-0.95e-9 + 50e-12, abs=0.5e-12)
     assert figures["hold_time"] == pytest.approx(PERIOD - 1e-9, abs=0.2e-9)
 
 
-def test_channel_delay_follows_the_gain_given(tmp_path):
-    table = channels_table(tmp_path, delay_a=-1.0e-9, delay_b=-1.0e-9)
-    right = model.channel_figures(table, 1.0)
-    higher = model.channel_figures(table, 1.05)
-    # A held -20 mV read with 5% more gain is 0.95 mV nearer zero, 47.6 ps on a 20 mV/ns ramp
-    assert higher["a"]["delay"] - right["a"]["delay"] == pytest.approx(0.02 * (1 - 1 / 1.05) / RAMP, abs=1e-12)
+def test_channel_gain_is_relative_to_the_cubic_transfer(tmp_path):
+    transfer = (0.998, 0.0, -0.01)
+    held = transfer[0] * LEVEL + transfer[2] * LEVEL ** 3
+    table = channels_table(tmp_path, gain_a=held / LEVEL, gain_b=held / LEVEL)
+    figures = model.channel_figures(table, transfer)
+    assert figures["a"]["gain"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["b"]["gain"] == pytest.approx(0.0, abs=1e-9)
 
 
-def test_channel_figures_need_seven_samples(tmp_path):
+def test_channel_delay_follows_its_own_gain(tmp_path):
+    table = channels_table(tmp_path, gain_a=1.05, gain_b=1.0, delay_a=-1.0e-9, delay_b=-1.0e-9)
+    figures = model.channel_figures(table, (1.0, 0.0, 0.0))
+    assert figures["a"]["gain"] == pytest.approx(0.05, abs=1e-9)
+    # Read with the loop's gain alone, a held -20 mV would come out 47.6 ps early on a 20 mV/ns ramp
+    assert figures["a"]["delay"] == pytest.approx(figures["b"]["delay"], abs=0.5e-12)
+
+
+def test_channel_figures_need_eleven_samples(tmp_path):
     with pytest.raises(ValueError):
-        model.channel_figures(channels_table(tmp_path, count=6), 1.0)
+        model.channel_figures(channels_table(tmp_path, count=10), (1.0, 0.0, 0.0))
 
 
 def test_channel_figures_refuse_a_wrong_gain(tmp_path):
     with pytest.raises(ValueError):
-        model.channel_figures(channels_table(tmp_path), 0.5)
+        model.channel_figures(channels_table(tmp_path), (0.5, 0.0, 0.0))
+
+
+def test_channel_figures_refuse_a_gain_beyond_five_percent(tmp_path):
+    with pytest.raises(ValueError):
+        model.channel_figures(channels_table(tmp_path, gain_a=1.08), (1.0, 0.0, 0.0))
+
+
+@pytest.mark.parametrize("output, summing, expected", [(0.0, 1e-3, 1e-3), (0.5, 0.0, 1e-3), (-0.5, 2e-3, 1e-3)])
+def test_input_offset(output, summing, expected):
+    assert model.input_offset(output, summing, 500.0) == pytest.approx(expected, abs=1e-12)
 
 
 def single_pole_step(slewing_rate, tau, step=0.45):
@@ -238,6 +262,19 @@ def test_step_settling_of_a_linear_single_pole():
     assert found_tau == pytest.approx(1.5e-9, rel=0.02)
     # The steepest 0.5 ns of a single pole is its first
     assert found_slew == pytest.approx(0.45 * (1 - math.exp(-0.5 / 1.5)) / 0.5e-9, rel=0.02)
+
+
+def test_step_settling_of_a_chosen_hold():
+    first = single_pole_step(0.1e9, 1.5e-9)
+    time = np.arange(0.0, 300e-9, 0.05e-9)
+    later = np.where((time > 200e-9) & (time < 250e-9), 1.2, 0.0)
+    table = {"time": time, "hold_b": np.concatenate([first["hold_b"], np.zeros(time.size - first["time"].size)]) + later,
+             "ota": np.concatenate([first["ota"], np.full(time.size - first["time"].size, first["ota"][-1])])}
+    with pytest.raises(ValueError):
+        model.step_settling(table)
+    found_tau, found_slew = model.step_settling(table, after=50e-9)
+    assert found_tau == pytest.approx(1.5e-9, rel=0.02)
+    assert found_slew == pytest.approx(0.1e9, rel=0.02)
 
 
 def test_step_settling_needs_a_step():
@@ -284,18 +321,55 @@ def test_sfdr_delta_in_both_orders(first, second):
 
 # MODEL IN ICARUS
 
-def test_model_offset_difference_gives_its_nyquist_spur(tmp_path):
-    parameters = tmp_path / "parameters.txt"
-    parameters.write_text("switch_r2 0\nloop_gain1 1\nloop_gain3 0\noffset_a 61e-6\noffset_b -61e-6\n"
-                          "noise_on 0\nseed 1\n")
-    binary = tmp_path / "model.vvp"
+PARAMETERS = {"switch_r0": 27.0, "switch_r2": 0.0, "source_r": 200.0, "top_r": 85.0, "sample_cap": 3e-12,
+              "loop_gain1": 1.0, "loop_gain2": 0.0, "loop_gain3": 0.0, "settle_tau": 0.5e-9,
+              "slew_rate": 2.5e8, "hold_time": 45.7e-9, "gain_a": 0.0, "gain_b": 0.0,
+              "offset_a": 61e-6, "offset_b": -61e-6, "skew_a": 86e-12, "skew_b": 86e-12, "noise_rms": 120e-6}
+
+
+def run_model(folder, parameters, samples):
+    path = folder / "parameters.txt"
+    bench.write_parameters(path, parameters, 1, 0)
+    binary = folder / "model.vvp"
     subprocess.run(["iverilog", "-g2012", "-o", str(binary), os.path.join(ROOT, "model", "sample_hold.sv"),
                     os.path.join(ROOT, "model", "testbench.sv")], check=True)
-    subprocess.run(["vvp", "-n", str(binary), f"+parameters={parameters}", "+record=model.txt",
-                    "+samples=4114", "+frequency=4.8388671875e6"], cwd=tmp_path, check=True,
-                   stdout=subprocess.DEVNULL)
+    return subprocess.run(["vvp", "-n", str(binary), f"+parameters={path}", "+record=model.txt",
+                           f"+samples={samples}", "+frequency=4.8388671875e6"], cwd=folder,
+                          capture_output=True, text=True)
+
+
+def test_model_offset_difference_gives_its_nyquist_spur(tmp_path):
+    result = run_model(tmp_path, PARAMETERS, 4114)
+    assert result.returncode == 0, result.stdout + result.stderr
     channels, outputs = model.read_record(tmp_path / "model.txt")
     assert channels[0] == "a"
     result = model.record_spectrum(outputs, 18, 4096, 991)
     expected = 20 * math.log10(0.5 * 122e-6 / (0.45 / math.sqrt(2)))
     assert result["nyquist_dbc"] == pytest.approx(expected, abs=0.1)
+
+
+def test_model_gain_difference_gives_its_image_spur(tmp_path):
+    parameters = dict(PARAMETERS, offset_a=0.0, offset_b=0.0, gain_a=2e-4, gain_b=-2e-4)
+    result = run_model(tmp_path, parameters, 4114)
+    assert result.returncode == 0, result.stdout + result.stderr
+    _, outputs = model.read_record(tmp_path / "model.txt")
+    result = model.record_spectrum(outputs, 18, 4096, 991)
+    # Half the gain difference goes to the image: 20 log10(2e-4) = -74.0 dBc
+    assert result["image_dbc"] == pytest.approx(-73.98, abs=0.1)
+
+
+@pytest.mark.parametrize("name", ["gain_a", "gain_b", "offset_b", "noise_rms"])
+def test_model_stops_on_a_missing_parameter(tmp_path, name):
+    parameters = {key: value for key, value in PARAMETERS.items() if key != name}
+    result = run_model(tmp_path, parameters, 100)
+    assert result.returncode != 0
+    assert f"model parameter {name} missing" in result.stdout + result.stderr
+    assert not (tmp_path / "model.txt").exists() or not (tmp_path / "model.txt").read_text()
+
+
+def test_the_parameter_set_names_every_model_parameter():
+    with open(os.path.join(ROOT, "model", "sample_hold.sv"), encoding="ascii") as handle:
+        text = handle.read()
+    listed = text[text.index("parameter_names = '{"):]
+    names = set(re.findall(r'"(\w+)"', listed[:listed.index("};")]))
+    assert names == set(PARAMETERS) | {"seed", "noise_on"}

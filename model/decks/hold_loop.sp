@@ -46,6 +46,15 @@ rclampb sclampb clampb 100
 vsig sig 0 dc 0 ac 0
 xbuf sig vinp vinn sensor_buffer
 
+* PHASE GENERATOR
+* Unpowered, with its outputs open. It is placed ahead of the core as in sample_hold_analog,
+* because ngspice draws mismatch in instance order and the core must get the same draws as in
+* the channels deck and the whole-circuit decks. Powered and held in reset, it left the sweep's
+* operating point without convergence at ss_cold.
+xphase 0 0 idle_phi1 idle_phi1b idle_phi1e idle_phi1eb idle_phi2 idle_phi2b idle_phi2e idle_phi2eb
++ idle_hold_a idle_hold_b idle_cmfb1 idle_cmfb1b idle_cmfb2 idle_cmfb2b idle_outa_en idle_outa_enb
++ idle_outb_en idle_outb_enb idle_clampb 0 0 phase_generator
+
 * CORE
 * The loop ports are joined through zero-volt sources, which break the differential loop for the
 * feedback factor
@@ -88,22 +97,29 @@ btie10 outan 0 i = (v(outan) - v(vocm)) / 100meg
 * Differential voltage across A's sampling capacitors, the charge that its top-plate switches freeze
 esampled sampled 0 vol='v(xcore.<xcha.bottomp>) - v(xcore.<xcha.topp>) - v(xcore.<xcha.bottomn>) + v(xcore.<xcha.topn>)'
 
-.control
-* OPERATING POINT
-op
-let vod = v(xcore.otap) - v(xcore.otan)
-let sum_cm = 0.5*(v(sump) + v(sumn))
-let out_cm = 0.5*(v(xcore.otap) + v(xcore.otan))
-let cm_error = out_cm - v(vocm)
-print vod sum_cm out_cm cm_error v(vcmfb) v(vbn) v(vcmi) v(vocm) > hold_op.txt
+* Each of the four operating points from scratch failed its plain Newton attempt and went on to
+* gmin stepping, so the attempt is skipped. At tt this took the deck from 2,751 to 2,350
+* iterations and left every figure as it was.
+.option noopiter
 
-* STATIC TRANSFER
+.control
+* STATIC TRANSFER AND OPERATING POINT
+* The operating point is the sweep's point at 0 V (index 10), which saves an operating point of
+* its own.
 dc vlevel -0.5 0.5 0.05
 let vod = v(xcore.otap) - v(xcore.otan)
 let vsum = v(sump) - v(sumn)
 set wr_singlescale
 set wr_vecnames
 wrdata hold_transfer.txt vod vsum
+let op_level = v(level)[10]
+let op_output = vod[10]
+let op_summing = vsum[10]
+let sum_cm = 0.5*(v(sump)[10] + v(sumn)[10])
+let out_cm = 0.5*(v(xcore.otap)[10] + v(xcore.otan)[10])
+let cm_error = out_cm - v(vocm)[10]
+let op_vcmfb = v(vcmfb)[10]
+print op_level op_output op_summing sum_cm out_cm cm_error op_vcmfb > hold_op.txt
 
 * FEEDBACK FACTOR
 * Differential voltage injected at the OTA inputs. At 1 MHz the ties are 200 times the sampling
@@ -121,9 +137,11 @@ alter vbreakp ac = 0
 alter vbreakn ac = 0
 
 * NOISE ESTIMATE
-noise v(outbp, outbn) vsig dec 20 1k 100g 1
+* Ten points a decade moved the totals by 0.19% (hold) and 0.08% (sample) against twenty at tt.
+noise v(outbp, outbn) vsig dec 10 1k 100g 1
 print all > noise_hold.txt
-noise v(sampled) vsig dec 20 1k 100g 1
+noise v(sampled) vsig dec 10 1k 100g 1
 print all > noise_sample.txt
+rusage totiter
 .endc
 .end
