@@ -9,7 +9,7 @@ export PYTHON_EXE ?= /opt/eda/bin/python3
 comma := ,
 SHELL := /bin/bash
 
-.PHONY: FORCE control all setup layout extracted layout-plot settling-plot test pytest blocks signoff spectrum sim crossed fullscale mismatch-corners sfdr-sample release flow agreement-plot clean
+.PHONY: FORCE control all setup layout extracted layout-plot settling-plot test pytest blocks signoff run-times spectrum sim crossed fullscale mismatch-corners sfdr-sample release spread flow agreement-plot clean
 
 all: test
 
@@ -69,22 +69,37 @@ pytest: setup
 	$(call timed,pytest,$(PYTHON) -m pytest -q)
 
 # Block benches of the design review (switches, stress, OTA, reference, phases) at every corner
-blocks: setup
+blocks: setup extracted control
 	$(call timed,blocks,PATH=$(CURDIR)/$(VENV)/bin:$$PATH benches/blocks.sh)
 
-# Whole sign-off run of every configuration, each timed
+# Whole sign-off run of each configuration, timed
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-signoff: setup extracted control
-	@status=0; for config in $(CONFIGS); do \
-		start=$$(date +%s); \
-		PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run $$config || status=1; \
-		echo "=== stage signoff $$config took $$(( $$(date +%s) - start )) s"; \
-	done; exit $$status
+SIGNOFF_RUNS := $(patsubst signoff/%.toml,signoff-%,$(CONFIGS))
+signoff-%: setup extracted control
+	$(call timed,signoff signoff/$*.toml,PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run signoff/$*.toml)
 
-test: pytest blocks signoff
+signoff: $(SIGNOFF_RUNS)
+
+# Wall time of every bench run that the sign-off runs left, summed by bench
+RUN_BUDGET := 400
+run-times: setup
+	$(PYTHON) -m measure.run_times $(patsubst signoff/%.toml,build/signoff/%,$(CONFIGS)) build/blocks/runs --budget $(RUN_BUDGET)
+
+# The block benches and the short core configuration wait until the long configuration has started
+# its agreement run, the last long run that signoff queues, and fill the cores that its tail leaves
+# idle. Each log is printed when its run ends.
+LONG_CONFIG := sample_hold
+SHORT_RUNS := blocks $(filter-out signoff-$(LONG_CONFIG),$(SIGNOFF_RUNS))
+test: pytest extracted control
+	@mkdir -p build/logs; status=0; \
+	$(MAKE) --no-print-directory signoff-$(LONG_CONFIG) > build/logs/$(LONG_CONFIG).log 2>&1 & long=$$!; \
+	while kill -0 $$long 2>/dev/null && [ ! -d build/signoff/$(LONG_CONFIG)/spec/agreement ]; do sleep 10; done; \
+	$(MAKE) --no-print-directory -j 2 --output-sync=target $(SHORT_RUNS) || status=1; \
+	wait $$long || status=1; cat build/logs/$(LONG_CONFIG).log; \
+	$(MAKE) --no-print-directory run-times || status=1; exit $$status
 
 # The sfdr bench's record, as its post command reads it
-SFDR_RECORD := --cycles 31 --length 128
+SFDR_RECORD := --skip 6 --cycles 31 --length 128
 
 # Main job: whole circuit on the extracted core, SFDR and its spectrum plot at one corner
 # (make spectrum CORNER=ss_hot writes doc/plots/spectrum_ss_hot.png)
@@ -123,7 +138,7 @@ mismatch-corners: setup extracted control
 # Model against the extracted core at tt, and both spectra (about 33 CPU minutes)
 agreement-plot: setup extracted
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(CONFIG) agreement --corner tt --out build/runs/agreement
-	PYTHONPATH=$(CURDIR) $(PYTHON) doc/plots/agreement.py build/runs/agreement/spec/agreement/tt doc/plots/agreement_tt.png
+	PYTHONPATH=$(CURDIR) $(PYTHON) doc/plots/agreement.py $(SFDR_RECORD) build/runs/agreement/spec/agreement/tt doc/plots/agreement_tt.png
 
 # Control logic through the kit's OpenROAD flow at its slow and fast corners, work in build/flow/orfs
 flow:
@@ -132,6 +147,20 @@ flow:
 # First valid sample after an early and a late divider release at the slowest start-up corner
 release: setup extracted control
 	$(call run,$(EXTRA) release --corner ss_cold,release)
+
+# Numerical spread of the whole-circuit figures: the decks of REVISION as they are, with the maximum
+# step halved, and with reltol divided by ten (about 11 CPU hours, 2 hours on 8 cores)
+REVISION ?= HEAD
+SPREAD_JOBS := "sfdr settling function --corner tt,ss_hot --samples 0:main" \
+	"mismatch --corner tt,ss_hot --samples 2:mismatch" "stability startup --corner tt --samples 0:tt" \
+	"noise --corner ss_hot --samples 0:noise"
+spread: setup extracted control
+	python3 benches/spread.py build/spread --revision $(REVISION)
+	@set -o pipefail; mkdir -p build/runs; for variant in base tmax reltol; do for job in $(SPREAD_JOBS); do \
+		name=spread_$${variant}_$${job##*:}; \
+		PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim build/spread/$$variant.toml $${job%:*} -j $(JOBS) \
+			--out build/runs/$$name 2>&1 | tee build/runs/$$name.log || exit 1; \
+	done; done
 
 # The sfdr bench with mismatch samples 1 to SAMPLE at tt; sample SAMPLE is the one read
 sfdr-sample: setup extracted control

@@ -1,5 +1,6 @@
 function: whole sample-and-hold with its control gates, 16 strobed staircase samples over 0.9 Vpp after ready
 .include $ROOT/benches/bench_models.sp
+.include $ROOT/benches/whole_circuit.sp
 .include $ROOT/design/core.sp
 .include $ROOT/design/sample_hold_analog.sp
 .include $ROOT/design/sample_hold.sp

@@ -1,7 +1,7 @@
 * Hold state of the core for the .ac and .noise benches, shared by stability and noise
 
 * CLOCK AND RESET
-* The transient runs the clock and stops in channel B's hold at 1045 ns. For the operating point
+* The transient runs the clock and stops in channel B's hold at 545 ns. For the operating point
 * and the small-signal runs clk is low and rst_n high, as at that instant. rst_n low would hold
 * the phases too, but it also clamps the top plates and closes both output switches.
 vclock clocksrc 0 dc 0 pulse(0 {vdd} 119.9n 200p 200p 24.8n 50n)

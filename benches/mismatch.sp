@@ -1,5 +1,6 @@
 mismatch: whole sample-and-hold, channel gain, offset and sampling instant of one mismatch sample
 .include $ROOT/benches/bench_models.sp
+.include $ROOT/benches/whole_circuit.sp
 .include $ROOT/design/core.sp
 .include $ROOT/design/sample_hold_analog.sp
 
@@ -8,12 +9,12 @@ vdd vdd 0 pwl(0 0 100n {vdd})
 xiref iref vdd iref_source
 
 * INPUT
-* Samples at 1070 ns + 50 ns n. Both channels take +0.4 V twice, then -0.4 V twice, then three
+* Samples at 470 ns + 50 ns n. Both channels take +0.4 V twice, then -0.4 V twice, then three
 * samples each on a 20 mV/ns ramp through zero at its clock edge, which give the effective instant.
-vsig sig 0 pwl(0n 0 1025n 0 1026n 0.4 1225n 0.4 1226n -0.4 1425n -0.4 1426n -0.2
-+ 1460n -0.2 1480n 0.2 1481n -0.2 1510n -0.2 1530n 0.2 1531n -0.2 1560n -0.2
-+ 1580n 0.2 1581n -0.2 1610n -0.2 1630n 0.2 1631n -0.2 1660n -0.2 1680n 0.2
-+ 1681n -0.2 1710n -0.2 1730n 0.2 1731n 0)
+vsig sig 0 pwl(0n 0 425n 0 426n 0.4 625n 0.4 626n -0.4 825n -0.4 826n -0.2
++ 860n -0.2 880n 0.2 881n -0.2 910n -0.2 930n 0.2 931n -0.2 960n -0.2
++ 980n 0.2 981n -0.2 1010n -0.2 1030n 0.2 1031n -0.2 1060n -0.2 1080n 0.2
++ 1081n -0.2 1110n -0.2 1130n 0.2 1131n 0)
 xbuf sig vinp vinn sensor_buffer
 
 * CLOCK AND RESET
@@ -29,7 +30,7 @@ xloadb outbp outbn 0 adc_load
 
 .control
 save v(sig) v(clk) v(outap) v(outan) v(outbp) v(outbn) v(hold_a) v(hold_b)
-tran 0.1n 1790n 0 0.2n uic
+tran 0.1n 1190n 0 0.2n uic
 set wr_singlescale
 set wr_vecnames
 let outa = v(outap) - v(outan)

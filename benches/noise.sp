@@ -1,5 +1,6 @@
 noise: estimate from .noise of the sampled and held noise at the sub-ADC load, channel B held and A tracking
 .include $ROOT/benches/bench_models.sp
+.include $ROOT/benches/whole_circuit.sp
 .include $ROOT/design/core.sp
 .include $ROOT/benches/hold_ties.sp
 
@@ -23,7 +24,7 @@ esampled sampled 0 vol='v(xcore.xcha.bottomp) - v(xcore.xcha.topp) - v(xcore.xch
 
 .control
 save all
-tran 0.1n 1045n 0 0.2n uic
+tran 0.1n 545n 0 0.2n uic
 set tranplot = $curplot
 
 * STALE TIES

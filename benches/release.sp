@@ -1,5 +1,6 @@
 release: whole sample-and-hold, held error of every sample after an early and a late divider release
 .include $ROOT/benches/bench_models.sp
+.include $ROOT/benches/whole_circuit.sp
 .include $ROOT/design/core.sp
 .include $ROOT/design/sample_hold_analog.sp
 

@@ -1,5 +1,6 @@
 sfdr: whole sample-and-hold, 0.9 Vpp at 4.84375 MHz, 128-sample coherent record and supply power
 .include $ROOT/benches/bench_models.sp
+.include $ROOT/benches/whole_circuit.sp
 .include $ROOT/design/core.sp
 .include $ROOT/design/sample_hold_analog.sp
 
@@ -8,7 +9,7 @@ vdd vdd 0 pwl(0 0 100n {vdd})
 xiref iref vdd iref_source
 
 * INPUT
-* 31 cycles in 128 samples at 20 MS/s; the record starts at 1070 ns, 925 ns after the divider is released.
+* 31 cycles in 128 samples at 20 MS/s; the record starts at 470 ns, 325 ns after the divider is released.
 * The full-scale run sets amplitude to 0.5.
 .param amplitude=0.45
 vsig sig 0 sin(0 {amplitude} 4.84375meg 0 0 17)
@@ -27,9 +28,9 @@ xloadb outbp outbn 0 adc_load
 
 .control
 save v(sig) v(outap) v(outan) v(outbp) v(outbn) v(hold_a) v(hold_b) v(vdd) i(vdd)
-tran 0.1n 7580n 0 0.25n uic
+tran 0.1n 6980n 0 0.25n uic
 let supply = -i(vdd) * v(vdd)
-meas tran supply_power avg supply from=1070n to=7470n
+meas tran supply_power avg supply from=470n to=6870n
 let power_mw = supply_power * 1000
 print power_mw
 set wr_singlescale

@@ -1,5 +1,6 @@
 stability: channel B held at mid-scale and at the +0.45 V peak, differential and common-mode loop gain by double injection
 .include $ROOT/benches/bench_models.sp
+.include $ROOT/benches/whole_circuit.sp
 .include $ROOT/design/core.sp
 .include $ROOT/benches/hold_ties.sp
 
@@ -20,28 +21,28 @@ xloadb outbp outbn 0 adc_load
 * sumn drives the OTA's non-inverting input and sump its inverting one, as in sample_hold
 * The pulse is a differential step for the overshoot check. It rises 29 ns into one of B's holds,
 * 5 ns after the falling clk edge, and falls at the same point of B's next hold, so the loop is
-* back at its own state well before the ties read it at 1045 ns.
+* back at its own state well before the ties read it at 545 ns.
 .param loop_step = 4m
 .csparam loop_step = {loop_step}
-vinjp ota_inp sumn dc 0 ac 0 pulse(0 {loop_step/2} 850n 50p 50p 100n 1u)
-vinjn ota_inn sump dc 0 ac 0 pulse(0 {-loop_step/2} 850n 50p 50p 100n 1u)
+vinjp ota_inp sumn dc 0 ac 0 pulse(0 {loop_step/2} 350n 50p 50p 100n 1u)
+vinjn ota_inn sump dc 0 ac 0 pulse(0 {-loop_step/2} 350n 50p 50p 100n 1u)
 
 * TIME STEP OVER THE OVERSHOOT
 * The corners of this unconnected source put a breakpoint every 0.1 ns for 8 ns after the step,
 * which holds the time step near 25 ps there. With the deck's 0.2 ns alone the integration error
 * read as 0.16% of overshoot at ff_cold, where breakpoints every 0.1 ns and 0.05 ns both gave none.
 vbreaks breaks 0 pwl(0 0
-+ 850.00n 0 850.10n 0 850.20n 0 850.30n 0 850.40n 0 850.50n 0 850.60n 0 850.70n 0
-+ 850.80n 0 850.90n 0 851.00n 0 851.10n 0 851.20n 0 851.30n 0 851.40n 0 851.50n 0
-+ 851.60n 0 851.70n 0 851.80n 0 851.90n 0 852.00n 0 852.10n 0 852.20n 0 852.30n 0
-+ 852.40n 0 852.50n 0 852.60n 0 852.70n 0 852.80n 0 852.90n 0 853.00n 0 853.10n 0
-+ 853.20n 0 853.30n 0 853.40n 0 853.50n 0 853.60n 0 853.70n 0 853.80n 0 853.90n 0
-+ 854.00n 0 854.10n 0 854.20n 0 854.30n 0 854.40n 0 854.50n 0 854.60n 0 854.70n 0
-+ 854.80n 0 854.90n 0 855.00n 0 855.10n 0 855.20n 0 855.30n 0 855.40n 0 855.50n 0
-+ 855.60n 0 855.70n 0 855.80n 0 855.90n 0 856.00n 0 856.10n 0 856.20n 0 856.30n 0
-+ 856.40n 0 856.50n 0 856.60n 0 856.70n 0 856.80n 0 856.90n 0 857.00n 0 857.10n 0
-+ 857.20n 0 857.30n 0 857.40n 0 857.50n 0 857.60n 0 857.70n 0 857.80n 0 857.90n 0
-+ 858.00n 0)
++ 350.00n 0 350.10n 0 350.20n 0 350.30n 0 350.40n 0 350.50n 0 350.60n 0 350.70n 0
++ 350.80n 0 350.90n 0 351.00n 0 351.10n 0 351.20n 0 351.30n 0 351.40n 0 351.50n 0
++ 351.60n 0 351.70n 0 351.80n 0 351.90n 0 352.00n 0 352.10n 0 352.20n 0 352.30n 0
++ 352.40n 0 352.50n 0 352.60n 0 352.70n 0 352.80n 0 352.90n 0 353.00n 0 353.10n 0
++ 353.20n 0 353.30n 0 353.40n 0 353.50n 0 353.60n 0 353.70n 0 353.80n 0 353.90n 0
++ 354.00n 0 354.10n 0 354.20n 0 354.30n 0 354.40n 0 354.50n 0 354.60n 0 354.70n 0
++ 354.80n 0 354.90n 0 355.00n 0 355.10n 0 355.20n 0 355.30n 0 355.40n 0 355.50n 0
++ 355.60n 0 355.70n 0 355.80n 0 355.90n 0 356.00n 0 356.10n 0 356.20n 0 356.30n 0
++ 356.40n 0 356.50n 0 356.60n 0 356.70n 0 356.80n 0 356.90n 0 357.00n 0 357.10n 0
++ 357.20n 0 357.30n 0 357.40n 0 357.50n 0 357.60n 0 357.70n 0 357.80n 0 357.90n 0
++ 358.00n 0)
 
 iinjp 0 ota_inp dc 0 ac 0
 iinjn 0 ota_inn dc 0 ac 0
@@ -96,7 +97,7 @@ foreach level 0 0.45
 
   * TRANSIENT
   save all
-  tran 0.1n 1045n 0 0.2n uic
+  tran 0.1n 545n 0 0.2n uic
   set tranplot = $curplot
 
   * STALE TIES
@@ -142,10 +143,10 @@ foreach level 0 0.45
   let step_final = 1000
   let step_max = 1000
   let step_min = 1000
-  meas tran step_start avg step_output from=848n to=850n
-  meas tran step_final avg step_output from=866n to=868n
-  meas tran step_max max step_output from=850n to=868n
-  meas tran step_min min step_output from=850n to=868n
+  meas tran step_start avg step_output from=348n to=350n
+  meas tran step_final avg step_output from=366n to=368n
+  meas tran step_max max step_output from=350n to=368n
+  meas tran step_min min step_output from=350n to=368n
   if step_start > 10 or step_final > 10 or step_max > 10 or step_min > 10
     echo "step response not measured"
     set failed = 1

@@ -1,5 +1,6 @@
 startup: whole sample-and-hold from a 100 ns supply ramp, output common mode and vocm at 1.5 us, early and late reset release
 .include $ROOT/benches/bench_models.sp
+.include $ROOT/benches/whole_circuit.sp
 .include $ROOT/design/core.sp
 .include $ROOT/design/sample_hold_analog.sp
 

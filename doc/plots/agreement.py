@@ -30,7 +30,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("folder", help="run folder of the agreement bench")
     parser.add_argument("png")
-    parser.add_argument("--skip", type=int, default=18)
+    parser.add_argument("--skip", type=int, required=True, help="samples after the divider release that are not used")
     parser.add_argument("--cycles", type=int, default=31)
     parser.add_argument("--length", type=int, default=128)
     parser.add_argument("--title", default="agreement bench, model and extracted core, tt")

@@ -18,7 +18,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("table", help="sfdr.txt written by the sfdr bench")
     parser.add_argument("png")
-    parser.add_argument("--skip", type=int, default=18)
+    parser.add_argument("--skip", type=int, required=True, help="samples after the divider release that are not used")
     parser.add_argument("--cycles", type=int, required=True, help="input periods in the record")
     parser.add_argument("--length", type=int, required=True, help="samples in the record")
     parser.add_argument("--title", required=True, help="bench, netlist and corner, e.g. 'sfdr bench, extracted core, tt'")
