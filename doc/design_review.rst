@@ -6,8 +6,11 @@ failure (ordinary operation; limits, errors and mode changes; budgets) and one f
 kind. A second reading of the plan and the specification added the cases S1 and S2. The first
 circuit was then read deck by deck with extra runs on a copy (C1 to C8), and the revised plan with
 the drawn core, the control logic and the model was read against timed runs on a copy (R11 to R15).
-The last column names the bench or run that covers the case; the datasheet gives the figures and the
-runs that made them.
+The finished circuit was read again block by block, with its CI timed and its extraction compared
+net by net between the channels (C9 to C17), and revision 3 of the plan was read against hand
+calculations and short runs on a copy (R16 to R20). Rows whose fix belongs to a later part of
+revision 3 say what they wait for. The last column names the bench or run that covers the case; the
+datasheet gives the figures and the runs that made them.
 
 .. list-table::
    :header-rows: 1
@@ -236,3 +239,107 @@ runs that made them.
      - The stability and noise decks instance core at their top level and share one tie include.
        A tied node whose transient never leaves 0 V fails the deck.
      - ``noise``, ``phase_margin`` and ``cmfb_margin`` rows on the extracted core
+   * - C9
+     - CI took 6,926 s of its 7,200 s limit. The sfdr deck costs about 31 CPU minutes on the extracted
+       core, each mismatch sample about 8 and each model run 1 to 1.5, every whole-circuit deck spends
+       18 samples before its first read, and signoff queues the agreement run behind all of them.
+     - high
+     - Pre-rolls cut to 6 samples after the divider release (sfdr, mismatch, settling) and to 390 ns
+       after the reset release (stability, noise), trapezoidal integration at reltol 3e-4 in every
+       whole-circuit deck, and the block benches and the core configuration run beside the long
+       configuration. The simulations then took 476 CPU minutes against about 565, but CI still
+       took 92 minutes, and most figures moved by more than their numerical spread (see R18), so
+       the fix is open.
+     - ``.ci/run`` prints each stage's time and the run time of every bench; pending items
+       ``ci_budget`` and ``ci_numerical_spread``
+   * - C10
+     - The drawn channels' offset difference puts the fs/2 spur between -64 dBc and -62.6 dBc in 5 of
+       20 mismatch samples at ss_hot, although the SFDR row, judged without mismatch, passes there.
+     - high
+     - Open: waits for the equal-channels work of revision 3, which budgets the charge each top plate
+       receives between its sampling instant and its read.
+     - pending item ``plan_offset_difference``; ``make mismatch-corners`` records the fs/2 spur at
+       every corner
+   * - C11
+     - The model's channel gains were never fitted, so both stayed 0, and the model kept the default
+       of any parameter missing from its file.
+     - medium
+     - The channels deck holds four more samples at 0.45 V and fits each channel's gain from its held
+       level against 0 V. The model stops on a missing or an unknown parameter.
+     - ``model`` bench printing ``gain_a_pct`` and ``gain_b_pct``; pytest cases in which a missing
+       parameter must stop the model
+   * - C12
+     - The hold-loop deck had no phase generator ahead of the core, so ngspice drew another die for
+       it than for the channel deck and the whole-circuit decks.
+     - low
+     - An unpowered phase generator is placed ahead of the core, in the order of sample_hold_analog.
+       Both decks print the OTA's input-referred offset at their operating point, and the bench
+       stops when they differ by more than 1 uV. The input-switch sweep has its own draw, as the
+       datasheet states.
+     - ``model`` bench at every corner and sample
+   * - C13
+     - The reset test looked at the outputs only while rst_n was low, and missed a ready counter left
+       out of the reset branch.
+     - low
+     - The test releases rst_n with the model's hold signals, looks at every output after every clk
+       edge through ready and four strobes of each channel, and counts every unknown output.
+     - ``logic_reset`` row; on a copy of the RTL without the counter's reset the test counted 61
+       unknown outputs
+   * - C14
+     - The loop-port joins (sump to ota_inn, sumn to ota_inp, vcmfb to ota_cmfb) carry no wire load.
+     - low
+     - Open: waits for the equal-channels work, which gives each join a load from its strap length.
+     - ``sfdr``, ``settling`` and ``noise`` rows once the loads are in place
+   * - C15
+     - The power row leaves out the control gates, and the start-up deck could not tell a late release
+       that never happened from an early one.
+     - low
+     - The function deck prints an estimate of the gates' supply power at tt, which the datasheet
+       gives beside the power row. The start-up deck requires the divider reset low 5 ns before the
+       late release and prints no figure otherwise.
+     - ``startup_cm`` row; a copy with the late release moved before the check printed no figure
+   * - C16
+     - On the extracted core at ss_hot the settling error rises to about 0.03% near 25 ns and decays
+       with about 10 ns, which the schematic does not show.
+     - medium
+     - Open: waits for the equal-channels work, which traces it with runs.
+     - ``settling`` row
+   * - C17
+     - A held output keeps 8.5e-4 (tt) to 2.1e-3 (ss_hot) of the other channel's previous sample,
+       four to eleven times the estimate from the feedback factor, and no bench measures it.
+     - medium
+     - Open: waits for the equal-channels work, which adds a figure for it at every corner.
+     - none yet
+   * - R16
+     - The planned power-down state lets the external reference current charge the iref pin to 3 V to
+       4.7 V, and the bias then draws milliamps.
+     - high
+     - Open: waits for the power-down mode, in which an NMOS shorts the iref pin to vss.
+     - none yet
+   * - R17
+     - The first CI budget (300 CPU minutes, 45 minutes) was below what the rows need.
+     - high
+     - 60 minutes on 8 cores and at most 400 minutes of summed bench run time, as for C9.
+     - ``.ci/run`` stage times and bench run times; pending item ``ci_budget`` (5,515 s and
+       669 minutes in the clean-clone CI of commit 5f0bd8b)
+   * - R18
+     - The planned tolerances were tighter than the simulator's own error, and halving the step alone
+       misses the larger error from reltol.
+     - medium
+     - Each whole-circuit figure's numerical spread was measured at tt and ss_hot with the maximum
+       step halved and with reltol divided by ten, and each change of deck length or setting is
+       compared with it. ``make spread`` repeats the measurement.
+     - the spread table of the failure notes on simulation cost and accuracy; pending item
+       ``ci_numerical_spread``
+   * - R19
+     - A symmetry budget on total strays misses the coupling to the other channel's plates, which
+       counts twice, and the sampling-edge lines.
+     - medium
+     - Open: waits for the equal-channels work, whose budget is on the charge each top plate receives.
+     - none yet
+   * - R20
+     - Drawing bias, reference and phase generator would remove the wire loads between the blocks,
+       since no script draws the level above them.
+     - medium
+     - Open: waits for the drawing of those blocks, whose straps keep floorplan estimates.
+     - none yet
