@@ -43,11 +43,11 @@ The clean-clone CI of commit 5f0bd8b with these changes is green, with both conf
 | block benches | 24 | 12 | |
 | noise, model fault | 2 | 4 | 6 |
 
-The "before" column is the landing CI's run-folder minutes divided by 1.4. Under a full load of eight runs, a run's wall time was 1.3 to 1.5 times its CPU time on this machine, which is why the run-folder sum stays above 400 minutes. The agreement run started at minute 55, after 363 CPU minutes of runs queued ahead of it, and the model runs alone, which grew with the channel gains, are a third of those. Meeting the budget needs the runs ahead of the agreement at about half of that, which none of the levers tried here gives; the budget stays on the pending list.
+The "before" column is the landing CI's run-folder minutes divided by 1.4. Under a full load of eight runs, a run's wall time was 1.3 to 1.5 times its CPU time on this machine, which is why the run-folder sum stays above 400 minutes. The agreement run started at minute 55, after 363 CPU minutes of runs queued ahead of it, and the model runs alone, which grew with the channel gains, are a third of those. In this run each CPU minute queued ahead of the agreement delayed its start by about 0.15 minutes of wall time. For CI to end within 60 minutes with the agreement's 23 CPU minutes and the planted faults after it, the runs ahead of the agreement must stay under about 210 CPU minutes, against 363 now (model 125, sfdr 82, mismatch 72, start-up 46, stability 18, settling 18, noise 2). Even without the model runs the rest would exceed it, so the budget needs cheaper whole-circuit decks as well as cheaper model runs. None of the levers tried here gives that, and the budget stays on the pending list.
 
 ## Numerical spread
 
-Before any deck or setting changed, the sfdr, settling, mismatch and function benches were run at tt and ss_hot with the decks and settings of commit 983ee45 (present), with the maximum step halved (tmax / 2) and with reltol divided by ten (reltol / 10), all on the extracted core (`make spread` repeats this; the runs here were started by hand from the same generated configurations). The stability and start-up benches were run once each way at tt and the noise bench at ss_hot. The spread of a figure is the larger distance of the two variants from the present value. The last column is the figure with the shorter pre-roll and trapezoidal integration (new), from `signoff sim` runs of the same decks.
+Before any deck or setting changed, the sfdr, settling, mismatch and function benches were run at tt and ss_hot with the decks and settings of commit 983ee45 (present), with the maximum step halved (tmax / 2) and with reltol divided by ten (reltol / 10), all on the extracted core (`make spread` repeats this; the runs here were started by hand from the same generated configurations). The stability and start-up benches were run once each way at tt and the noise bench at ss_hot. The spread of a figure is the larger distance of the two variants from the present value. The column "new" is the figure with the shorter pre-rolls and trapezoidal integration, from the clean-clone CI run of commit 5f0bd8b, and for the mismatch samples at ss_hot, which CI does not run, from a `signoff sim` run of the same decks. The stability run with the step halved failed (last section), so the margins' spread comes from the reltol run alone.
 
 | Figure | Corner | Present | tmax / 2 | reltol / 10 | Spread | New | Move | Inside |
 |---|---|---|---|---|---|---|---|---|
@@ -60,30 +60,30 @@ Before any deck or setting changed, the sfdr, settling, mismatch and function be
 | Settling error (%) | ss_hot | 0.0148855 | 0.0148817 | 0.0148272 | 5.83e-05 | 0.0149331 | 4.76e-05 | yes |
 | Offset difference, sample 1 (uV) | tt | 88.324 | 88.5352 | 90.7501 | 2.4261 | 91.6032 | 3.2792 | no |
 | Offset difference, sample 2 (uV) | tt | 93.6019 | 93.8251 | 95.8922 | 2.2903 | 98.5729 | 4.971 | no |
-| Offset difference, sample 1 (uV) | ss_hot | 314.724 | 314.869 | - | 0.145 | 317.087 | 2.363 | no |
-| Offset difference, sample 2 (uV) | ss_hot | 299.006 | 297.821 | - | 1.185 | 300.984 | 1.978 | no |
+| Offset difference, sample 1 (uV) | ss_hot | 314.724 | 314.869 | 316.212 | 1.488 | 317.087 | 2.363 | no |
+| Offset difference, sample 2 (uV) | ss_hot | 299.006 | 297.821 | 300.263 | 1.257 | 300.984 | 1.978 | no |
 | Image spur, sample 1 (dBc) | tt | -79.3821 | -79.5079 | -79.3654 | 0.1258 | -79.3301 | 0.052 | yes |
 | Image spur, sample 2 (dBc) | tt | -83.8755 | -83.725 | -83.8256 | 0.1505 | -83.9617 | -0.0862 | yes |
-| Image spur, sample 1 (dBc) | ss_hot | -73.5958 | -73.5491 | - | 0.0467 | -73.5245 | 0.0713 | no |
-| Image spur, sample 2 (dBc) | ss_hot | -77.4665 | -77.465 | - | 0.0015 | -77.3904 | 0.0761 | no |
+| Image spur, sample 1 (dBc) | ss_hot | -73.5958 | -73.5491 | -73.5129 | 0.0829 | -73.5245 | 0.0713 | yes |
+| Image spur, sample 2 (dBc) | ss_hot | -77.4665 | -77.465 | -77.3644 | 0.1021 | -77.3904 | 0.0761 | yes |
 | Skew, sample 1 (ps) | tt | 7.0561 | 6.95408 | 7.0696 | 0.10202 | 7.09799 | 0.04189 | yes |
-| Skew, sample 1 (ps) | ss_hot | 13.4415 | 13.5289 | - | 0.0874 | 13.5463 | 0.1048 | no |
-| Function error (mV) | tt | 1.68279 | 1.68612 | - | 0.00333 | 1.69331 | 0.01052 | no |
+| Skew, sample 1 (ps) | ss_hot | 13.4415 | 13.5289 | 13.5722 | 0.1307 | 13.5463 | 0.1048 | yes |
+| Function error (mV) | tt | 1.68279 | 1.68612 | 1.69145 | 0.00866 | 1.69331 | 0.01052 | no |
 | Function error (mV) | ss_hot | 2.6869 | 2.68867 | 2.69404 | 0.00714 | 2.69465 | 0.00775 | no |
 | Phase margin (deg) | tt | 76.1691 | - | 76.1672 | 0.0019 | 76.193 | 0.0239 | no |
 | CMFB margin (deg) | tt | 99.933 | - | 99.9328 | 0.0002 | 99.9442 | 0.0112 | no |
 | Noise (uV) | ss_hot | 131.84 | 131.841 | 131.843 | 0.003 | 131.803 | -0.037 | no |
-| Start-up common mode (mV) | tt | 0.3786 | 0.3819 | - | 0.0033 | 0.381 | 0.0024 | yes |
+| Start-up common mode (mV) | tt | 0.3786 | 0.3819 | 0.3825 | 0.0039 | 0.381 | 0.0024 | yes |
 
 At tt the SFDR is set by the fs/2 spur of the channels' offset difference, near -76.7 dBc, and at ss_hot by the same spur near -66.9 dBc. The tolerance of the SFDR is therefore stated at that spur's level: the spread is 0.034 dB at -76.7 dBc (tt) and 0.030 dB at -66.9 dBc (ss_hot), or about 0.4% of the spur's amplitude. The shorter record alone moves the SFDR by 0.021 dB at tt and 0.015 dB at ss_hot, inside that tolerance. Trapezoidal integration moves it by another 0.066 dB at tt, outside it.
 
-The spreads are small. Halving the step moved no figure by more than 0.03 dB, 0.22 uV or 0.002 mV, and dividing reltol by ten moved the offset difference by about 2.3 uV and the rest by less. Measured against them, most of the changes fail:
+The spreads are small. Halving the step moved no figure by more than 0.03 dB, 1.2 uV or 0.004 mV, and dividing reltol by ten moved the offset difference by up to 2.4 uV and the function error by up to 0.009 mV. The margins and the noise barely move either way (0.002 deg, 0.0002 deg and 0.003 uV). Measured against these spreads, most changes fail:
 
-- Within the spread: the SFDR at ss_hot, the image spur and skew at tt, the HD3 at tt and the settling error at ss_hot.
-- Outside it, by 1.3 to 12 times the spread: the SFDR at tt (-0.087 dB), the offset difference of the mismatch bench (2.0 uV to 5.0 uV, where reltol / 10 moved it by 2.3 uV), the HD3 at ss_hot (0.56 dB), the settling error at tt (9.7e-6 against 9.3e-6 percentage points), the function error (0.011 mV at tt), the phase and CMFB margins (0.024 deg and 0.011 deg), and the noise (0.037 uV, 0.03%).
-- Runs of the shifted decks with gear integration show that the shorter pre-rolls alone already move the settling error at tt (1.3e-5 points), the noise (0.014 uV) and the phase margin (0.015 deg) outside their spreads, because the ties and the extended holds are read earlier in the start-up tail. The mismatch decks with gear stayed inside at tt (1.2 uV and 1.1 uV).
+- Inside the spread: the SFDR at ss_hot, the HD3 at tt, the image spur and skew at both corners, the settling error at ss_hot and the start-up figure.
+- Outside it: the SFDR at tt (-0.087 dB, 2.6 times its spread), the HD3 at ss_hot (0.56 dB, 2.1 times), the power (0.5 uW, 3.6 times), the settling error at tt (1.04 times), the offset difference of the mismatch bench (2.0 uV to 5.0 uV, 1.4 to 2.2 times), the function error (0.011 mV and 0.008 mV, 1.2 and 1.1 times), the phase and CMFB margins (0.024 deg and 0.011 deg, 13 and 56 times) and the noise (0.037 uV, 12 times).
+- Runs of the shifted decks with gear integration show that the shorter pre-rolls alone already move the settling error at tt (1.3e-5 points), the noise (0.014 uV), the phase margin (0.015 deg) and the offset difference of mismatch sample 2 at ss_hot (1.8 uV against 1.3 uV) outside their spreads, because the ties and the held levels are read earlier in the start-up tail. The sfdr pre-roll and the mismatch pre-roll at tt stay inside.
 
-Every move is far inside its row's margin (the largest relative move is 0.6% of the function error), and at tt the mismatch figures with trapezoidal integration lie nearer the reltol / 10 values than the present ones do. By the rule that a change must keep each figure inside its spread, the integration change and the pre-rolls of the settling, stability and noise decks are not accepted yet, and the pending list says so.
+Every move is far inside its row's margin, the largest relative move being 0.6% of the function error. For the function error and the offset difference, the figures with trapezoidal integration lie within 0.002 mV and 0.7 uV to 2.7 uV of the reltol / 10 values, nearer than the present figures at most points, so the present settings carry an error of about the size of these moves. By the rule that a change must keep each figure inside the spread of its present value, the integration change and the pre-rolls of the settling, stability and noise decks are not accepted yet, and the pending list says so.
 
 ## Pre-roll
 
@@ -107,3 +107,7 @@ Over the sfdr deck's first 600 ns at tt, trapezoidal integration at reltol 3e-4 
 ## Model runs grew with the channel gains
 
 Fitting each channel's gain needs four more held samples at 0.45 V in the channels deck, because a held level that follows a full-scale step of the other channel, or of its own output, is off by up to 0.4 mV at tt. A model run grew from 59 to 88 CPU s to about 100 CPU s, 80 of them in the channels deck. Trapezoidal integration, a looser reltol or trtol in that deck moved the channel offsets by 15 uV to 19 uV or the skew by 7 ps to 10 ps, against a numerical error of 3.8 uV and 1 ps, and reltol 2e-3 moved the model's SNDR by 0.3 dB at tt with mismatch sample 1, so the deck keeps gear at 1e-3. Skipping the extra operating-point iterations and a coarser noise grid saved about 4 CPU s a run.
+
+## Stability deck failed with the step halved
+
+The stability deck of commit 983ee45 with its maximum step halved (0.1 ns) stopped at tt with "step overshoot not measured". The held loop's 4 mV step overshoots by only 0.003% at tt, and with the finer step the peak over the 18 ns window did not exceed the final value, so the overshoot read zero and the deck failed as it is written to. The phase margin's spread is therefore taken from the reltol run alone. The step cross-check of the margin needs a reading that tolerates a loop without overshoot; it is not changed here.
