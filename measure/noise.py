@@ -49,15 +49,29 @@ def read_totals(path):
     prefix = "onoise_total_"
     sources = [(name[len(prefix):], value) for name, value in entries if name.startswith(prefix)]
     names = {name for name, _ in sources}
-    devices = {}
-    for name in names:
-        if any(name.startswith(other + "_") for other in names if other != name):
+
+    # A device is a name with no other name ahead of it at an underscore; a hold-loop print
+    # holds some 20,000 lines, so each name is looked up by its own prefixes.
+    def prefixes(name):
+        return (name[:index] for index, letter in enumerate(name) if letter == "_")
+
+    tops = {name for name in names if not any(head in names for head in prefixes(name))}
+    parts = {name: [] for name in tops}
+    largest = {}
+    for name, value in sources:
+        if name in tops:
+            largest[name] = max(value, largest.get(name, value))
             continue
-        parts = [value for other, value in sources if other.startswith(name + "_")]
-        if parts:
-            devices[name] = math.sqrt(sum(value * value for value in parts))
+        for head in prefixes(name):
+            if head in tops:
+                parts[head].append(value)
+                break
+    devices = {}
+    for name in tops:
+        if parts[name]:
+            devices[name] = math.sqrt(sum(value * value for value in parts[name]))
         else:
-            devices[name] = max(value for other, value in sources if other == name)
+            devices[name] = largest[name]
     if not devices:
         raise ValueError(f"{path} lists no device")
     return totals[0], devices

@@ -3,7 +3,7 @@
 A run's folder holds the command files that signoff writes as it starts the simulation and its
 post command (NAME.log.cmd) and the files they write until they end, so its wall time is the
 newest file's time less the first command file's. signoff gives each run a core of its own, but
-with every core busy a run's wall time was 1.3 to 1.5 times its CPU time on an 8-core machine.
+with every core busy a run took 1.3 to 1.5 times as long as on an idle 8-core machine.
 """
 
 import argparse

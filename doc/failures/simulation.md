@@ -43,7 +43,7 @@ The clean-clone CI of commit 5f0bd8b with these changes is green, with both conf
 | block benches | 24 | 12 | |
 | noise, model fault | 2 | 4 | 6 |
 
-The "before" column is the landing CI's run-folder minutes divided by 1.4. Under a full load of eight runs, a run's wall time was 1.3 to 1.5 times its CPU time on this machine, which is why the run-folder sum stays above 400 minutes. The agreement run started at minute 55, after 363 CPU minutes of runs queued ahead of it, and the model runs alone, which grew with the channel gains, are a third of those. In this run each CPU minute queued ahead of the agreement delayed its start by about 0.15 minutes of wall time. For CI to end within 60 minutes with the agreement's 23 CPU minutes and the planted faults after it, the runs ahead of the agreement must stay under about 210 CPU minutes, against 363 now (model 125, sfdr 82, mismatch 72, start-up 46, stability 18, settling 18, noise 2). Even without the model runs the rest would exceed it, so the budget needs cheaper whole-circuit decks as well as cheaper model runs. None of the levers tried here gives that, and the budget stays on the pending list.
+The "before" column is the landing CI's run-folder minutes divided by 1.4. With every core busy a run takes 1.3 to 1.5 times as long as on an idle machine, in CPU time as well as in wall time (a model run at tt took 65 CPU s alone and about 100 in CI). The run-folder sum stays above the CPU sum mainly because each model run spent a further 28 s in Python (next sections but one) and because the tail shared the machine. The agreement run started at minute 55, after 363 CPU minutes of runs queued ahead of it, and the model runs alone, which grew with the channel gains, are a third of those. In this run each CPU minute queued ahead of the agreement delayed its start by about 0.15 minutes of wall time. For CI to end within 60 minutes with the agreement's 23 CPU minutes and the planted faults after it, the runs ahead of the agreement must stay under about 210 CPU minutes, against 363 now (model 125, sfdr 82, mismatch 72, start-up 46, stability 18, settling 18, noise 2). Even without the model runs the rest would exceed it, so the budget needs cheaper whole-circuit decks as well as cheaper model runs. None of the levers tried here gives that, and the budget stays on the pending list.
 
 ## Numerical spread
 
@@ -107,6 +107,10 @@ Over the sfdr deck's first 600 ns at tt, trapezoidal integration at reltol 3e-4 
 ## Model runs grew with the channel gains
 
 Fitting each channel's gain needs four more held samples at 0.45 V in the channels deck, because a held level that follows a full-scale step of the other channel, or of its own output, is off by up to 0.4 mV at tt. A model run grew from 59 to 88 CPU s to about 100 CPU s, 80 of them in the channels deck. Trapezoidal integration, a looser reltol or trtol in that deck moved the channel offsets by 15 uV to 19 uV or the skew by 7 ps to 10 ps, against a numerical error of 3.8 uV and 1 ps, and reltol 2e-3 moved the model's SNDR by 0.3 dB at tt with mismatch sample 1, so the deck keeps gear at 1e-3. Skipping the extra operating-point iterations and a coarser noise grid saved about 4 CPU s a run.
+
+## Model runs lost 19 s in the noise reader
+
+In the CI run of commit 5f0bd8b a model run took about 2.5 minutes of wall time for about 1.7 CPU minutes of simulation. The run folders' file times showed 28 s between the end of the hold-loop deck and the start of the input-switch deck, spent in Python. The reader of the .noise prints compared every device name with every other one, about 9 s for each of the hold-loop deck's two prints of some 20,000 lines. It now looks each name up by its own prefixes, which gives the same totals and device shares on the CI run's prints (eight files compared) in 0.1 s. That saves about 19 s of every model run, some 26 minutes of summed run time, which no full CI run has measured yet.
 
 ## Stability deck failed with the step halved
 
