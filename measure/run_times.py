@@ -64,8 +64,9 @@ def bench_times(top):
     benches = {}
     for relative in folders:
         seconds = run_seconds(os.path.join(top, relative))
-        runs, total = benches.get(bench_of(relative), (0, 0.0))
-        benches[bench_of(relative)] = (runs + 1, total + seconds)
+        bench = bench_of(relative)
+        runs, total = benches.get(bench, (0, 0.0))
+        benches[bench] = (runs + 1, total + seconds)
     return benches
 
 
