@@ -2,9 +2,9 @@
 
 Variant base is the configuration and decks as committed at the given revision, variant tmax
 halves the maximum step of every whole-circuit transient, and variant reltol runs every deck with
-a relative tolerance ten times tighter, its own setting included. Each variant has its own copy of the decks, so that work
-on the decks cannot reach runs still queued, and keeps the benches' names, so that the figures
-line up.
+a relative tolerance ten times tighter, its own setting included. Each variant has its own copy
+of the decks, so that work on the decks cannot reach runs still queued, and keeps the benches'
+names, so that the figures line up.
 """
 
 import argparse
@@ -45,7 +45,12 @@ def tighter_reltol(text):
 
 
 def deck_reltol(settings):
-    """A deck that includes the whole-circuit settings gets a tighter reltol of its own."""
+    """A deck that includes the whole-circuit settings gets a tighter reltol of its own.
+
+    A revision without those settings leaves its decks as they are.
+    """
+    if not settings:
+        return lambda text: text
     values = DECK_RELTOL.findall(settings)
     if len(values) != 1:
         raise ValueError(f"{SETTINGS} has no single reltol option")
@@ -91,12 +96,11 @@ def main(argv=None):
     folder = os.path.relpath(os.path.abspath(arguments.folder), ROOT)
     config = committed(arguments.revision, os.path.relpath(CONFIG, ROOT))
     decks = {deck: committed(arguments.revision, f"benches/{deck}.sp") for deck in DECKS}
-
     settings = committed(arguments.revision, SETTINGS, missing="")
 
     variant(folder, "base", config, decks)
     variant(folder, "tmax", config, decks, halve_steps)
-    variant(folder, "reltol", tighter_reltol(config), decks, deck_reltol(settings) if settings else lambda text: text)
+    variant(folder, "reltol", tighter_reltol(config), decks, deck_reltol(settings))
     return 0
 
 
