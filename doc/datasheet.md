@@ -255,7 +255,7 @@ The core measures 238,184 um2 (signoff's bounding-box area, signoff/core.toml in
 - Samples before ready are not valid. ready rises ten clk periods after the synchronised release, which is 11 to 12 periods after rst_n rises, depending on where in the period rst_n rises.
 - The sub-ADC must sample on the rising edge of its strobe. The strobes come straight from the PDK's nor4_1 cells and were simulated with 10 fF (function bench) and timed with 20 fF (flow); a larger strobe input needs a buffer.
 - Each held value carries a fraction of a percent of the other channel's previous value, the same for both channels, so it shapes the frequency response and makes no spur.
-- Bootstrapped devices sit in the p-substrate. Their gate-to-bulk and drain-to-bulk voltages exceed the model's 1.6 V flags at ff_cold, while the gate oxide sees only Vgs. Vgs, Vgd and Vds of every bootstrap device stay at or below 1.42 V at the locked corners (bootstrap_stress bench, worst at ff_cold, schematic) and reach 1.47 V at the crossed corner ss_cold_hv.
+- Bootstrapped devices sit in the p-substrate. Their gate-to-bulk and drain-to-bulk voltages exceed the model's 1.6 V flags at every locked corner, while the gate oxide sees only Vgs. Vgs, Vgd and Vds of every bootstrap device stay at or below 1.42 V at the locked corners (bootstrap_stress bench, worst at ff_cold, schematic) and reach 1.47 V at the crossed corner ss_cold_hv.
 - The boosted pairs lift their boost capacitors from vcmi, so the reference ladder runs at 400 uA to keep vcmi within a few millivolts.
 
 ## Not met or not built
